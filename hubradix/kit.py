@@ -13,6 +13,10 @@ from pathlib import Path
 KIT          = "ihp-sg13g2"
 DEFAULT_ROOT = "/opt/pdk"
 
+# A stage bench takes at most a few minutes of one core, so an hour means a
+# hung simulator.
+NGSPICE_LIMIT_S = 3600
+
 MOS_PROCESSES = ("tt", "ff", "ss", "fs", "sf")
 CAP_CORNERS   = ("typ", "bcs", "wcs")
 
@@ -178,7 +182,8 @@ def _with_seed(deck_text: str, seed: int) -> str:
     return f"{title}\n.option seed={int(seed)}\n{body}"
 
 
-def run_ngspice(deck_text: str, folder: str | Path, *, seed: int = 1, kit: str = KIT) -> dict[str, float]:
+def run_ngspice(deck_text: str, folder: str | Path, *, seed: int = 1, kit: str = KIT,
+                limit_s: float = NGSPICE_LIMIT_S) -> dict[str, float]:
     spiceinit = spiceinit_path(kit)
 
     executable = shutil.which("ngspice")
@@ -199,8 +204,13 @@ def run_ngspice(deck_text: str, folder: str | Path, *, seed: int = 1, kit: str =
     environment = dict(os.environ, PDK=kit, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
     log_path = folder / "run.log"
     with log_path.open("w") as log:
-        result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                                    timeout=limit_s)
+        except subprocess.TimeoutExpired:
+            raise NgspiceError(f"ngspice did not finish {folder / 'deck.sp'} within its limit of "
+                               f"{limit_s:g} s") from None
     log_text = log_path.read_text(errors="replace")
 
     # verdict

@@ -223,6 +223,13 @@ def test_runner_refuses_nokit(tmp_path):
         kit.run_ngspice(NMOS_DECK, tmp_path / "run", kit="nokit")
 
 
+def test_run_past_its_limit_fails_with_tool_deck_and_limit(tmp_path):
+    # a transient of ten million time points cannot finish in two seconds
+    deck = NMOS_DECK.replace(".control", ".tran 1p 10u\n.control").replace("op\n", "run\n")
+    with pytest.raises(NgspiceError, match=r"ngspice did not finish .*deck\.sp within its limit of 2 s"):
+        kit.run_ngspice(deck, tmp_path / "run", limit_s=2)
+
+
 def test_non_empty_folder_is_refused(tmp_path):
     (tmp_path / "old.log").write_text("left from an earlier run\n")
     with pytest.raises(NgspiceError, match="empty"):

@@ -20,6 +20,10 @@ from .netlist import LayoutError
 
 EXPORT_SCRIPT = Path(__file__).with_name("klayout_export.py")
 
+# The export of every variant takes under a minute, so ten minutes means a
+# hung klayout.
+EXPORT_LIMIT_S = 600
+
 
 @dataclass(frozen=True)
 class Variant:
@@ -75,7 +79,7 @@ def kit_klayout_path() -> Path:
     return path
 
 
-def export(variants: list, work: Path | None = None) -> dict:
+def export(variants: list, work: Path | None = None, limit_s: float = EXPORT_LIMIT_S) -> dict:
     klayout = shutil.which("klayout")
     if klayout is None:
         raise LayoutError("klayout not found on PATH")
@@ -97,10 +101,14 @@ def export(variants: list, work: Path | None = None) -> dict:
         private_tmp.mkdir()
         environment = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_path()),
                            TMPDIR=str(private_tmp))
-        result = subprocess.run(
-            [klayout, "-zz", "-rd", f"request={request_path}", "-rd", f"output={output_path}",
-             "-r", str(EXPORT_SCRIPT)],
-            capture_output=True, text=True, env=environment, cwd=folder)
+        try:
+            result = subprocess.run(
+                [klayout, "-zz", "-rd", f"request={request_path}", "-rd", f"output={output_path}",
+                 "-r", str(EXPORT_SCRIPT)],
+                capture_output=True, text=True, env=environment, cwd=folder, timeout=limit_s)
+        except subprocess.TimeoutExpired:
+            raise LayoutError(f"klayout did not finish the PCell export {EXPORT_SCRIPT.name} "
+                              f"within its limit of {limit_s:g} s") from None
         if result.returncode != 0 or not output_path.is_file():
             detail = (result.stderr or result.stdout).strip().splitlines()[-5:]
             raise LayoutError("PCell export failed: " + " | ".join(detail))
