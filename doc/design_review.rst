@@ -11,7 +11,9 @@ hub-radix stage plan: design review
 
 The plan of the pipeline stage was reviewed before design work by reviewers
 who got only the requirements and the plan (rows R1 to R10, from "Design
-review of the architecture"). A later list of cases (rows C1 to C5) was read
+review of the architecture"). The plan changed again after the first signed-off
+stage, and one reviewer who got only the requirements and that plan found
+rows P1 to P6 (section 6). A later list of cases (rows C1 to C5) was read
 from the plan and the specification without simulation. The first sizing
 runs changed the plan (PMOS cascodes with a `vbp` port, reference steered in
 during track, comparator preamplifier, rebuilt bootstrap, hold capacitor).
@@ -76,9 +78,14 @@ covered.
    * - R6
      - The gain window admits chains that fail DNL.
      - serious
-     - Internal target 1.56 to 1.66.
-     - transfer slope 1.591 to 1.602 (schematic); chain model with the
-       engine (issue 4).
+     - Internal window of 1.60 to 1.70 at every corner and Monte Carlo
+       sample, centred at 1.65 at tt (finding P6 moved it from 1.56 to
+       1.66).
+     - not met yet: the hand sizing gives 1.564 to 1.578 after extraction
+       at the corners and 1.541 to 1.641 over 8 Monte Carlo samples at tt
+       ("cm_stage: first hand sizing", sections 8.1 and 8.2). The engine's chain model and
+       its search (sizing engine issue) and the chain bench over 40
+       samples (pending rows gain_mc and dnl) will cover it.
    * - R7
      - The settling margin is under one time constant at ss 85 C.
      - serious
@@ -249,3 +256,147 @@ below.
      - serious
      - Each export runs klayout with its own temporary folder.
      - layout test that two exports get different private folders.
+
+6  Review of the plan after the first sign-off
+==============================================
+
+The plan was changed after the first signed-off stage (noise figures, the
+complementary probe, the noise and chain benches, the CI budget and the SRAM
+word). The findings of its review are below, each with the test or run that
+covers it now or the issue that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The comparators resolve 0.5 to 0.9 ns after the sampling edge, but
+       the preceding stage re-enters track 0.5 ns after it and moves `g1` by
+       0.07 I_FS at 0.6 ns and 0.37 I_FS at 0.9 ns. An input of 0.30 I_FS
+       can decide 1, and the transfer fit, which uses the decision it got,
+       never sees it.
+     - fatal
+     - Every comparator resolves inside the non-overlap at every corner;
+       the latch clock waits only for the charge kick of MS and MBI.
+     - not covered yet: the decision-time row (0.45 ns) of the settle bench
+       and the threshold-edge transfer case come with the stage repairs of
+       the device stress and the comparator (next issue). Seen since in
+       extracted runs: a level of 0.41 I_FS half steered at ss 0 C in one
+       layout variant, and the two levels above the threshold 0.36 and
+       0.44 % high in one Monte Carlo sample ("cm_stage: first hand
+       sizing", sections 7.2 and 8.2).
+   * - P2
+     - The CI budget was short by about three times (stage runs 25 min,
+       faults 19, a 40-sample chain 56, a full 16x16 pattern up to 50), and
+       the one measured speed-up (reltol 1e-3) moved the nonlinearity by
+       five times a tenth of its margin.
+     - fatal
+     - A cost table beside each budget item, a tolerance study per bench,
+       a chain cost of at most 180 s a sample, a trimmed SRAM pattern array
+       with the full bit-line load.
+     - not covered yet: the cost table and tolerance study come with the
+       sign-off cost issue; CI prints its wall time.
+   * - P3
+     - The threshold budget counted only the comparator pair and its
+       replica. A mismatch run measured 0.107 I_FS at one sigma (18 of 40
+       samples beyond the redundancy of 0.0625 I_FS), mostly from the
+       single-unit `vth` replica and the preamplifier pair.
+     - serious
+     - The engine models MD against the replica, the pair, the latch and
+       the fold tracking, and sizes them for 3 sigma inside the redundancy.
+     - not covered yet: the threshold bench with its own row over 40
+       samples (stage repairs of the comparator) and the engine's offset
+       model held against it (sizing engine issue).
+   * - P4
+     - The memory and stress figures gated nothing, and a terminal-pair
+       stress row that counted the switch's gate-to-bulk voltage (about
+       2 V in track) could never pass.
+     - serious
+     - Both are own rows that gate CI: `memory` at 0.5 LSB and `stress` at
+       1.32 V over VGS, VGD, VDS and junction forward bias, edges included,
+       without the switch's gate-to-bulk voltage.
+     - own rows `memory` and `stress` in the sign-off configuration; the
+       stress row is not met yet (row R8).
+   * - P5
+     - Trnoise current sources at the input node cannot stand for the
+       switch, which sits between `g1` and `g2` and carries about 30 % of
+       the `g2` noise, so a correct design would read 16 % low; 200
+       instants alone give 5 % of statistical error.
+     - serious
+     - A trnoise source at each device's own terminals, a voltage source
+       in series with MS, at least 800 instants.
+     - not covered yet: the trnoise check comes with the noise bench issue
+       (pending row trnoise).
+   * - P6
+     - With exact weights the DNL follows the largest gap between output
+       levels (0.53 LSB at a uniform gain of 1.58, 0.31 LSB at 1.65), and
+       over 40 random chains a mean gain of 1.58 failed 0.5 LSB in 4 to 8
+       samples.
+     - serious
+     - The gain is centred at 1.65 at tt and held between 1.60 and 1.70 at
+       every corner and sample.
+     - not met yet (row R6): the engine's chain model over 40 chains
+       (sizing engine issue) and the chain bench's DNL over its 40 samples
+       (pending rows gain_mc and dnl).
+
+7  Findings of the repairs after the first sign-off
+===================================================
+
+The repairs of the nonlinearity after extraction found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B3
+     - Nonlinearity after RC extraction of 0.577 % at ff 85 C and 0.406 % at
+       ff 0 C (0.31 % at most on the schematic). The dumped reference ran
+       along the `vss` track past the hold capacitor's landing and lifted
+       its plate by 2.95 mV in decision-0 holds only, which tilted the
+       slope of that half; single via pairs on the cascodes put the MM
+       drains 2.7 mV below the MD drains at mid-scale; the mirror units and
+       MRC ran below their saturation voltage.
+     - serious
+     - A `vss` feed after every group of the NMOS row; one stub for every
+       two fingers on nets that carry the stage current; wider cascodes,
+       steering switches and a narrower MRC with retuned `vbc` and `vbp`
+       replicas; `vss` on the track above `g2`.
+     - own rows `saturation` and `saturation_ends` (VDS - VDSAT of ten
+       signal-path devices at 0 mV), `drain_match` and `drain_match_ends`
+       (10 mV); the nonlinearity row at 7 corners after extraction;
+       resistor-network figures in "cm_stage: first hand sizing",
+       section 7.
+   * - B4
+     - With the mirror in saturation the held output follows `g2` more
+       steeply, and 1.18 fF of wiring from `iin` to `g2` let the next input
+       move the held gate: the memory figure rose to 1.9 to 2.75 LSB after
+       extraction.
+     - serious
+     - Held-gate stubs face diode drain stubs (`nd` moves by -0.44 to -0.48
+       times `g1`), six of them run 0.52 um on past their track, and the
+       riser to the last hold capacitor no longer crosses `iin`.
+     - own row `memory` at 7 corners after extraction; layout tests of the
+       stub pattern, the six reaching stubs and their clamp below the upper
+       row; AC and Magic cut figures in "cm_stage: first hand sizing",
+       section 7.1.
+   * - B5
+     - The issue asks for 50 mV of design margin above VDSAT, but at
+       ff 85 C the diode column leaves about 24 mV between MD at the top of
+       the range and MCD at its bottom (MCD 3.9 mV at 0 I_FS, MMP 9.4 mV,
+       MM 17.5 mV, MD 20.1 mV), and MRC has 23 mV at ss 85 C.
+     - moderate
+     - Not fixed: `vbc` can only move the margin between MD and MCD. The
+       diode's current density and length come from the sizing engine,
+       which holds the 50 mV as a sizing constraint.
+     - own rows `saturation` and `saturation_ends` at 0 mV (met); the
+       50 mV is not met (sizing engine issue).

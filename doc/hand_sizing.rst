@@ -76,15 +76,50 @@ after extraction, because the hold pedestal and the output conductance at
 the input node take about 5 %.
 
 3.2  Cascodes and `vbc`
------------------------
+----------------------
 
-The cascode units are 4 um / 0.3 um. The NMOS cascode bias must keep MD and
-MM at equal drain voltage and MCM in saturation at the lowest next-stage
-node; the window of `vbc` that gave under 0.1 % in the DC runs was 0.65 to
-0.85 V at tt, 0.70 to 0.95 V at ss 0 C and 0.55 to 0.65 V at ff 85 C. A
-diode-connected 0.5 um / 0.13 um device at 14 uA, which follows the short
-device threshold over the corners, gives 0.65 V at tt, 0.72 V at ss 0 C and
-0.56 V at ff 85 C. The benches bias the stage from this replica.
+The cascode units are 12 um / 0.3 um, drawn as three fingers of 4 um, one
+unit over each mirror unit. The NMOS cascode bias must keep MD and MM at
+equal drain voltage and both above their saturation voltage (the model's
+`vdss`) at the lowest and the highest input, while MCD stays in saturation
+at the lowest `g1`. The input range sets the budget: `g1` less the
+saturation voltages of MD and MCD leaves about 40 mV for both margins at
+ff 85 C and over 150 mV at ss 0 C. A diode-connected 0.5 um / 0.13 um device
+at 12 uA, which follows the short-device threshold over the corners, sets
+`vbc`, and the benches bias the stage from this replica.
+
+The table below gives the least margin VDS - VDSAT of the mirror units and
+of MCD, from own runs of the rendered benches on the schematic netlist with
+typical capacitors (`hubradix.kit.run_ngspice`, 2026-12-20). "before" is the
+first hand sizing (cascode units 4 um / 0.3 um, `vbc` from 14 uA) over the
+16 transfer levels, "after" the present one over those and the static and
+alternating levels of the memory bench, which reach 0 and 1 of I_FS.
+
+=========  ================  ================  ================  ================
+corner     MD before (mV)    MCD before (mV)   MD after (mV)     MCD after (mV)
+=========  ================  ================  ================  ================
+tt         -14               172               40                139
+ss_hot     -15               161               48                124
+ss_cold    7                 250               58                220
+ff_hot     -45               62                17                23
+ff_cold    -19               151               31                121
+sf         -6                197               48                165
+fs         -21               148               33                116
+=========  ================  ================  ================  ================
+
+The mirror units were below their saturation voltage at six corners, where
+a few mV between the MD and MM drains become a large current error. The
+wider cascode lowers its gate-source voltage and its saturation voltage,
+which moves the MD drain up at the same `vbc`.
+
+The sizing is meant to keep 50 mV of design margin above the saturation
+voltage, and it does not at ff 85 C. After extraction the memory bench
+gives MCD 3.9 mV at 0 I_FS and MD 20.1 mV at 1 I_FS there, with MMP at
+9.4 mV and MM at 17.5 mV, and MRC keeps 23.4 mV at ss 85 C (the sign-off
+run named in section 8.1). `vbc` only moves the margin between MD and MCD,
+so the 50 mV needs a lower current density or a lower saturation voltage
+in the diode column, which is left to the sizing engine, where it is a
+constraint. The own rows hold every device at 0 mV.
 
 4  Fold and reference sources
 =============================
@@ -93,10 +128,18 @@ Without cascodes the fold source (128 um / 0.5 um) had an output resistance
 of 12 to 37 kOhm at the drain voltages that `g1` reaches, and a transient
 run gave slopes of 1.53 and 1.46 in the two decision halves. Cascoded by a
 device of 128 um / 0.2 um, DC runs gave 200 to 300 kOhm up to a drain
-voltage of 0.7 V at every corner. The reference source and its cascode are
-96 um / 0.5 um and 96 um / 0.2 um, doubled after an extracted run showed a
-2 % slope difference between the halves while the reference cascode had
-only 0.22 V across it.
+voltage of 0.7 V at every corner.
+
+The reference source MR is 96 um / 0.5 um and its cascode MRC 32 um /
+0.2 um. The reference reaches the output through the steering switch MRO
+(24 um / 0.13 um, six fingers, the same as the dump switch MRD). At ss 85 C
+the sum of the two saturation voltages is about 0.36 V, and the next-stage
+node sits at up to 0.64 V, so the reference path has little room. With the
+first sizing (MRO 8 um, MRC 96 um) MRO took 0.17 V and MRC ran 115 mV below
+its saturation voltage at ss 85 C. The wider MRO takes about 50 mV, and the
+narrower MRC takes more of the drop from MR. The PMOS cascode bias `vbp`
+comes from a 1 um / 0.5 um diode at 17 uA (20 uA before), which balances
+MRC against the fold source MF at ss 85 C and ss 0 C.
 
 The supply rails carry about 0.5 mA. With the supply label on a 0.2 um
 channel track and a bare Metal1 rail, the fold sources sat 12.6 mV below
@@ -139,7 +182,135 @@ from the latch output through one inverter and a NAND, not from the SR
 latch, and in the extracted stage it settles 1.3 ns after the edge at
 ss 85 C. The SR latch drives `dout` only.
 
-7  Results
+7  Nonlinearity after extraction
+===============================
+
+The first sign-off met the nonlinearity row on the schematic (0.22 to
+0.31 %) but not after RC extraction (0.577 % at ff 85 C, 0.406 % at
+ff 0 C). The cause was found by rerunning the tt transfer deck of that
+sign-off run with the resistances of chosen nets set to 0.1 Ohm in the
+RC-extracted netlist, one set of nets at a time. The fit was split into the
+slopes of its two decision halves, because a difference between them shows
+up in the common-slope fit as a tilt of the residuals in each half.
+
+=========================  ======  ============  ============  ============
+nets without resistance    gain    nonlin (%)    slope, b = 0  slope, b = 1
+=========================  ======  ============  ============  ============
+none (RC netlist)          1.5836  0.366         1.5998        1.5765
+all                        1.5939  0.190         1.5947        1.5936
+nd, nm                     1.5971  0.255         1.6074        1.5925
+nm                         1.6193  0.113         1.6200        1.6190
+vss                        1.5793  0.274         1.5871        1.5759
+vss, nd, nm                1.5925  0.172         1.5937        1.5919
+iin                        1.5818  0.366         1.5982        1.5745
+g2                         1.5832  0.356         1.5989        1.5762
+vbc                        1.5837  0.366         1.6000        1.5765
+nf, iout                   1.5867  0.351         1.6023        1.5797
+vdd                        1.5840  0.353         1.6003        1.5767
+=========================  ======  ============  ============  ============
+
+The `iin` wiring between the diode gate and the switch carries the fold
+current but moved nothing, so no Kelvin tap was drawn there. Three causes
+were found and fixed.
+
+* Each cascode had one stub, so the via pair of MCD carried the whole diode
+  current and that of MCM ten units. Solving the extracted resistor network
+  gave the MD drains 4.6 mV and the MM drains 7.3 mV below their cascode
+  sources at mid-scale, a difference that grows with the current. Nets that
+  carry the stage current now have one stub for every two fingers, and the
+  drops are 1.2 and 2.0 mV.
+* The reference is dumped into `vss` through MRD in a decision-0 hold. The
+  dump reached the rail through the `vss` channel track and the only feed
+  at the right end of the row, past the landing of the hold capacitor. The
+  network gave 2.95 mV on the capacitor's bottom plate and 0.03 mV at the MM
+  sources, so the held gate moved with the decision, and gm times a fixed
+  offset tilted the slope of the decision-0 half. A feed now follows every
+  group of the NMOS row, and the plate moves by 0.42 mV.
+* The mirror units ran below their saturation voltage at six corners and
+  MRC by up to 123 mV at ss 85 C (sections 3.2 and 4), where a few mV
+  between the drains become a large current error. The transfer and memory
+  benches now report VDS - VDSAT of every signal-path device from the
+  model's `vdss` as an own row at 0 mV.
+
+7.1  Held gate and the next input
+--------------------------------
+
+During its hold a stage's input node moves to the next sample, which the
+preceding stage delivers while it tracks, with the reference steered in.
+Any capacitance from `iin` to `g2` then moves the held gate, and the held
+output depends on the next input. The memory bench sees it wherever an
+alternating sample and its static reference are followed by different
+inputs. With the mirror in saturation the held output follows `g2` more
+steeply than in the first sizing, and the memory figure rose to 1.9 to
+2.75 LSB after extraction.
+
+An AC run of the extracted stage in hold (`g2` held at 0.6 V through
+1 GOhm, 1 uA at 10 MHz into `iin`) gave a ratio of `g2` to `iin` of 0.74 %.
+It fell to 0.017 % with only the extracted capacitances between `g2` and
+`iin` removed, so the wiring coupling (1.18 fF) is the whole path. Magic
+runs on copies of the flattened layout with single shapes cut out placed it:
+0.36 fF where the diode gate stubs cross under the `g2` track, 0.38 fF at
+the switch's source stub, 0.16 fF where the riser to the hold capacitor's
+top plate crossed the `iin` track, and the rest spread along the switch
+group. Both net ends are inherent to an interdigitated mirror and a
+channel router, so most of the coupling stays. The riser no longer
+crosses the `iin` track, because the last capacitor now takes its island
+right of its plate.
+
+The rest is cancelled. The diode drain `nd` moves by -0.44 to -0.48 times
+`g1` over the input range at every corner (static memory levels of the last
+extracted run), so about 2.3 fF from `nd` to `g2` cancels the `iin` coupling.
+The held gate's stubs sit beside diode drain stubs and never beside diode
+gate stubs, and the six of them that face a diode drain run on 0.52 um past
+their track (`NEUTRAL_REACH`). The extracted couplings to `g2` are 1.07 fF
+from `iin` and 2.31 fF from `nd`. Because the ratio holds only over the
+input range, an input outside it, such as the 1.8 I_FS that the memory
+bench's end slot drives while the preceding stage tracks, is cancelled less
+well. The track right above `g2` is held by `vss`.
+
+7.2  Decision and the preceding stage's track
+---------------------------------------------
+
+The latch clock rises about 0.6 ns after the sampling edge at ss 0 C, after
+the preceding stage has re-entered track with its reference steered in, so
+the latch sees `g1` moving towards the next input, and near the threshold it
+stayed undecided for 2 to 3 ns. In one extracted run of the present layout
+with the stubs run on to the `nd` track (2.97 fF from `nd` to `g2`), the
+transfer level at 0.41 I_FS then had its reference partly steered at the
+held sample and the nonlinearity read 9.5 % at ss 0 C, while the same level
+decided cleanly in the run before. A latch clock two inverters after `phib`
+(about 0.25 ns) was tried and not taken: the channel charge of MS and MBI
+pulls `g1` down by about 25 mV when the switch opens, the preamplifier
+outputs recover slowly from the latch kickback, and at ff 85 C after
+extraction an alternating level of 0.3 I_FS that followed a static 1.0
+decided 1. Weaker cross-coupled preamplifier loads made it worse (static
+0.3 I_FS decided 1). The decision timing is left to the comparator
+repairs, which hold it against an own row.
+
+7.3  Saturation margins after extraction
+---------------------------------------
+
+The extracted netlist renumbers its devices, so the benches cannot read
+`@m...[vdss]` of the stage's own devices. Each bench holds one replica of a
+finger of every signal-path device (MD, MCD, MF, MFC, MR, MRC of the stage
+under test, MM and MCM of it, MMP and MCMP of the preceding stage). Voltage
+sources copy the gate, drain and bulk voltages of the device's labelled
+nets, relative to its source, onto the replica during the transient, and
+the bench reads the replica's `vdss` and drain voltage at the same instants
+as the level currents: the input-side devices at the end of track, the
+output-side devices in hold. This replaces the `alter` and `op` per level
+that the issue suggested, with the same bias at the replica and no extra
+operating points. A netlist test compares the replica's `vdss` with the
+device's own `vdss` in a small deck of one NMOS and one PMOS with raised
+sources (within 0.2 %).
+
+The replicas were timed after they were written: the tt transfer deck of the
+extracted stage with and without them, two runs of each in turn on one
+thread (2026-12-20, 8-core machine, other simulations alongside), took a
+median of 386 and 396 CPU-seconds, a ratio of 0.96 to 1.00 pair by pair,
+and 12 MiB more memory. The cost is within the run-to-run spread.
+
+8  Results
 ==========
 
 The table below gives the figures of the transfer, settle and memory
@@ -178,6 +349,92 @@ the whole run, the preceding stage decided 1 at both of its input levels,
 and the settle bench reported 0.87 %. The lines are now copied from the
 replica nodes by ideal buffers, and every bench checks that no line moves
 by more than 1 mV over the run.
+
+8.1  After extraction
+--------------------
+
+The tables below give the figures after RC extraction, from
+``signoff run signoff/stage.toml --only drc,lvs,pex,spec`` on 2026-12-20
+with the capacitor and resistor corners of the locked limits file: first
+of the commit where this repair started ("Locked stage limits copied
+again"), then of the repaired stage as it is committed. The clean-clone CI
+run of that commit at the start printed the same rows with small
+differences (nonlinearity 0.594 % and memory 0.519 LSB at ff 85 C), because
+the extracted netlist comes out in another node order on another machine.
+
+At the start of the repair:
+
+========  ======  ===========  =========  ===========  ============  ==========
+corner    gain    nonlin (%)   idd (mA)   settle (%)   memory (LSB)  stress (V)
+========  ======  ===========  =========  ===========  ============  ==========
+tt        1.584   0.351        0.584      0.013        0.309         1.607
+ss_hot    1.578   0.364        0.580      0.050        0.282         1.612
+ss_cold   1.585   0.261        0.583      0.055        0.202         1.631
+ff_hot    1.577   0.595        0.585      0.056        0.495         1.570
+ff_cold   1.588   0.430        0.587      0.032        0.417         1.590
+sf        1.587   0.323        0.584      0.023        0.268         1.595
+fs        1.581   0.376        0.583      0.013        0.315         1.614
+========  ======  ===========  =========  ===========  ============  ==========
+
+After the repair (saturation margin and drain difference over the fit
+levels of the transfer bench, then over 0 to 1 of I_FS of the memory
+bench):
+
+========  ======  ========  ======  ========  ======  ==========  ==========  ======
+corner    gain    nonlin    idd     settle    memory  sat (mV)    drain (mV)  stress
+                  (%)       (mA)    (%)       (LSB)                           (V)
+========  ======  ========  ======  ========  ======  ==========  ==========  ======
+tt        1.568   0.233     0.589   0.033     0.152   39.6, 37.2  5.6, 6.3    1.604
+ss_hot    1.564   0.337     0.583   0.063     0.312   23.4, 39.2  6.6, 7.4    1.610
+ss_cold   1.566   0.223     0.583   0.054     0.174   56.3, 56.1  5.1, 5.6    1.630
+ff_hot    1.577   0.207     0.591   0.045     0.162   12.1, 3.9   6.8, 7.8    1.564
+ff_cold   1.578   0.174     0.588   0.082     0.123   29.5, 27.2  5.1, 5.6    1.585
+sf        1.571   0.197     0.585   0.071     0.174   48.0, 45.6  5.6, 6.3    1.590
+fs        1.570   0.166     0.586   0.085     0.155   32.6, 30.1  5.5, 6.2    1.613
+========  ======  ========  ======  ========  ======  ==========  ==========  ======
+
+The least margins are those of MMP (tt, ff 0 C, sf, fs), MRC (ss 85 C),
+MF (ss 0 C) and MMP and MCD (ff 85 C). The supply current rose by 1 to
+6 uA with the retuned cascode replicas (ff 85 C 0.591 mA, 9 uA from the
+row's limit). The settling error rose at every corner but ff 85 C and
+ss 0 C, to at most 0.085 % at fs, below half its limit; the cause was not
+studied. The gain fell by 0.01 to 0.02 and lies 0.022 to 0.036 below the
+internal window of 1.60 to 1.70 (design review, row R6), which this repair
+did not address.
+
+8.2  Mismatch at tt
+-------------------
+
+``signoff sim signoff/stage.toml transfer --corner tt --samples 8`` on the
+extracted stage of the same commit (2026-12-20) printed figures for all 8
+samples.
+
+========  ======  ===========  =========  ==========  ==========
+sample    gain    nonlin (%)   idd (mA)   drain (mV)  sat (mV)
+========  ======  ===========  =========  ==========  ==========
+1         1.597   0.175        0.604      4.9         44.9
+2         1.545   0.118        0.590      7.9         38.5
+3         1.541   0.221        0.586      8.2         50.3
+4         1.593   0.183        0.582      7.8         13.1
+5         1.625   0.303        0.585      5.7         33.7
+6         1.641   0.312        0.584      4.1         47.4
+7         1.627   0.528        0.584      4.8         20.7
+8         1.552   0.440        0.582      9.4         41.7
+========  ======  ===========  =========  ==========  ==========
+
+Before the repair the same run gave 0.129 to 0.581 % on the 6 samples
+that printed figures, 3 of them over 0.4 %. Now 2 of 8 are over 0.4 %, and
+they fail in two ways. In an own common-slope fit of the bench data, the
+residuals of sample 7 form a bow over the whole range (+0.53 % and +0.45 % at the ends, -0.25 % in the middle, the slopes of
+its two halves 1.644 and 1.611), which is what a threshold difference
+between MD and MM does to a square-law mirror at a small overdrive; the
+mirror area or its overdrive must grow for it, which the sizing engine and
+the chain's 40-sample DNL will weigh. Sample 8 has its two levels just
+above the decision threshold 0.36 and 0.44 % high and the rest within
+0.17 %, which points at the decision timing of finding P1 (design review,
+section 6). Sample 1 draws 0.604 mA, over the supply row's 0.6 mA, which is
+judged at the corners only. The nonlinearity row is judged at the corners;
+these samples are listed as misses.
 
 The figures after
 extraction are those of the last ``signoff run``, which CI prints, and are

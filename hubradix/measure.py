@@ -7,7 +7,6 @@ import math
 from dataclasses import dataclass
 
 MS_ON_LIMIT_V    = 0.002
-MATCH_LIMIT_V    = 0.010
 DRIFT_LIMIT_V    = 0.001
 LOGIC_MARGIN     = 0.2
 LSB_LEVELS       = 256
@@ -15,7 +14,9 @@ MIN_POINTS_HALF  = 3
 
 TRANSFER_KINDS = {"fit": 16}
 MEMORY_KINDS   = {"static": 4, "alternate": 8}
-HEADER_KEYS    = ("stage", "bias", "threshold", "drift")
+HEADER_KEYS    = ("stage", "drift")
+SAT_DEVICES    = {"MD": "nmos", "MCD": "nmos", "MF": "pmos", "MFC": "pmos", "MMP": "nmos",
+                  "MCMP": "nmos", "MM": "nmos", "MCM": "nmos", "MR": "pmos", "MRC": "pmos"}
 BIAS_LINES     = ("vbf", "vbr", "vbc", "vbp", "vth")
 STATIC_INPUTS  = (0.3, 0.7, 0.0, 1.0)
 
@@ -56,7 +57,7 @@ def number(text: str, what: str) -> float:
 
 
 def read_records(text: str) -> dict:
-    records = {"level": []}
+    records = {"level": [], "sat": []}
     ended = False
     for line_number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -67,8 +68,8 @@ def read_records(text: str) -> dict:
         key = fields[0]
         if key == "end":
             ended = True
-        elif key == "level":
-            records["level"].append((line_number, fields[1:]))
+        elif key in ("level", "sat"):
+            records[key].append((line_number, fields[1:]))
         elif key not in HEADER_KEYS:
             raise BenchDataError(f"line {line_number}: unknown record '{key}'")
         elif key in records:
@@ -134,29 +135,64 @@ def check_drift(values: list):
                              f"more than {1e3 * DRIFT_LIMIT_V:.0f} mV: it was not at its DC value")
 
 
-def check_operating_points(levels: list, bias: dict, thresholds: dict):
+def check_switch(levels: list):
     for level in levels:
-        where = f"level {level.kind} {level.x}"
-
         if abs(level.g2 - level.g1) > MS_ON_LIMIT_V:
-            raise BenchDataError(f"{where}: g2 is {1e3 * (level.g2 - level.g1):.2f} mV from g1 at "
-                                 f"the end of track, MS is not on")
-        if abs(level.nm - level.nd) > MATCH_LIMIT_V:
-            raise BenchDataError(f"{where}: MM drain {level.nm:.3f} V and MD drain {level.nd:.3f} V "
-                                 f"differ by more than {1e3 * MATCH_LIMIT_V:.0f} mV")
+            raise BenchDataError(f"level {level.kind} {level.x}: g2 is {1e3 * (level.g2 - level.g1):.2f} "
+                                 f"mV from g1 at the end of track, MS is not on")
 
-        # VDS >= VGS - VT with VT of an unbiased kit replica, so the cascodes
-        # are judged a little harder than their body effect makes them.
-        saturation = {
-            "MCD": (level.g1 - level.nd, bias["vbc"] - level.nd - thresholds["n_cascode"]),
-            "MCM": (level.node_out - level.nm, bias["vbc"] - level.nm - thresholds["n_cascode"]),
-            "MFC": (level.nf - level.g1, level.nf - bias["vbp"] - thresholds["p_cascode"]),
-            "MF":  (bias["vdd"] - level.nf, bias["vdd"] - bias["vbf"] - thresholds["p_source"]),
-        }
-        for device, (vds, vov) in saturation.items():
-            if vds < vov:
-                raise BenchDataError(f"{where}: {device} is in triode (VDS {vds:.3f} V, "
-                                     f"VGS - VT {vov:.3f} V)")
+
+# ===========================================================================
+# Operating-point figures
+# ===========================================================================
+
+def drain_match(levels: list) -> float:
+    """Largest difference of the MM and MD drains, in mV."""
+    return max(1e3 * abs(level.nm - level.nd) for level in levels)
+
+
+def saturation_margins(records: dict, level_count: int) -> dict:
+    """Smallest VDS - VDSAT of every signal-path device over the levels, in mV.
+
+    A 'sat' line holds the level index, the device, its kind, the replica's
+    drain voltage (VDS, negative for a PMOS) and the model's vdss."""
+    margins = {}
+    for line_number, fields in records["sat"]:
+        where = f"line {line_number}"
+        if len(fields) != 5:
+            raise BenchDataError(f"{where}: {len(fields)} fields in a 'sat' line, 5 expected")
+        index_text, device, kind = fields[:3]
+        if device not in SAT_DEVICES:
+            raise BenchDataError(f"{where}: unknown device '{device}'")
+        if kind != SAT_DEVICES[device]:
+            raise BenchDataError(f"{where}: {device} is {SAT_DEVICES[device]}, the line says {kind}")
+        if not index_text.isdigit() or int(index_text) >= level_count:
+            raise BenchDataError(f"{where}: level index '{index_text}' is not one of the "
+                                 f"{level_count} levels")
+        vds, vdsat = (number(field, where) for field in fields[3:])
+        if vdsat <= 0:
+            raise BenchDataError(f"{where}: VDSAT of {device} is {vdsat}, not positive")
+        key = (int(index_text), device)
+        if key in margins:
+            raise BenchDataError(f"{where}: {device} at level {key[0]} appears twice")
+        margins[key] = 1e3 * ((vds if kind == "nmos" else -vds) - vdsat)
+
+    missing = [(index, device) for index in range(level_count) for device in SAT_DEVICES
+               if (index, device) not in margins]
+    if missing:
+        index, device = missing[0]
+        raise BenchDataError(f"{len(missing)} saturation values missing, the first {device} at "
+                             f"level {index}")
+    return {device: min(margins[(index, device)] for index in range(level_count))
+            for device in SAT_DEVICES}
+
+
+def operating_figures(records: dict, levels: list) -> dict:
+    margins = saturation_margins(records, len(levels))
+    figures = {"drain_match_mv": drain_match(levels),
+               "sat_margin_mv": min(margins.values())}
+    figures.update({f"sat_{device.lower()}_mv": value for device, value in margins.items()})
+    return figures
 
 
 # ===========================================================================
@@ -192,20 +228,17 @@ def common_slope_fit(points: list) -> tuple:
 def checked_levels(text: str, kinds: dict) -> tuple:
     records = read_records(text)
     full_scale, vdd = header(records, "stage", 2)
-    vbc, vbp, vbf = header(records, "bias", 3)
-    n_cascode, p_source, p_cascode = header(records, "threshold", 3)
     check_drift(header(records, "drift", 2 * len(BIAS_LINES)))
     if full_scale <= 0:
         raise BenchDataError(f"full-scale current {full_scale} is not positive")
 
     levels = transfer_levels(records, vdd, kinds)
-    check_operating_points(levels, {"vbc": vbc, "vbp": vbp, "vbf": vbf, "vdd": vdd},
-                           {"n_cascode": n_cascode, "p_source": p_source, "p_cascode": p_cascode})
-    return levels, full_scale
+    check_switch(levels)
+    return levels, full_scale, operating_figures(records, levels)
 
 
 def transfer_figures(text: str) -> dict:
-    levels, full_scale = checked_levels(text, TRANSFER_KINDS)
+    levels, full_scale, operating = checked_levels(text, TRANSFER_KINDS)
 
     # Currents into the iin and iout pins; the reference steered into the
     # output only moves the intercept of its half.
@@ -225,11 +258,11 @@ def transfer_figures(text: str) -> dict:
     supply = max(-level.supply for level in levels)
     return {"gain": slope,
             "nonlin_pct": 100 * nonlinearity / full_scale,
-            "idd_ma": 1e3 * supply}
+            "idd_ma": 1e3 * supply} | operating
 
 
 def memory_figures(text: str) -> dict:
-    levels, full_scale = checked_levels(text, MEMORY_KINDS)
+    levels, full_scale, operating = checked_levels(text, MEMORY_KINDS)
 
     statics = {}
     for level in levels:
@@ -268,7 +301,7 @@ def memory_figures(text: str) -> dict:
         slope = slopes[level.decision]
         shift = (reference.current_out - level.current_out) - slope * (level.current_in - reference.current_in)
         memory = max(memory, abs(shift) / slope / lsb)
-    return {"memory_lsb": memory}
+    return {"memory_lsb": memory} | operating
 
 
 def print_figures(figures: dict):

@@ -243,6 +243,16 @@ def test_each_export_gets_its_own_temporary_folder(tmp_path, monkeypatch):
     assert Path(first).is_relative_to(tmp_path) and Path(second).is_relative_to(tmp_path)
 
 
+def test_export_past_its_limit_fails_with_tool_script_and_limit(tmp_path):
+    # klayout takes longer than a tenth of a second to start
+    from hubradix.layout import pcells
+
+    variant = pcells.Variant("nmos", (("w", 2000), ("l", 500), ("ng", 1)))
+    with pytest.raises(LayoutError, match=r"klayout did not finish the PCell export "
+                                          r"klayout_export\.py within its limit of 0\.1 s"):
+        pcells.export([variant], work=tmp_path, limit_s=0.1)
+
+
 def test_exports_running_at_once_all_succeed(tmp_path):
     # A smoke test only: run on this machine without the private folder, four
     # exports at once still passed, so the race is guarded by the test above.
@@ -255,3 +265,143 @@ def test_exports_running_at_once_all_succeed(tmp_path):
         results = list(pool.map(lambda index: pcells.export([variant], work=tmp_path / str(index)),
                                 range(4)))
     assert all(variant in result for result in results)
+
+
+# ===========================================================================
+# Stubs of nets that carry the stage current
+# ===========================================================================
+
+def fake_tile(name: str, nets: dict, fingers: int, wide: tuple = ()):
+    from hubradix.layout.geometry import Rect
+    from hubradix.layout.netlist import Device
+    from hubradix.layout.pcells import DeviceCell
+    from hubradix.layout.tiles import plan_mos
+
+    pitch = 900
+    strips = [Rect(index * pitch, 0, index * pitch + 160, 4000) for index in range(fingers + 1)]
+    gates = [Rect(index * pitch + 300, -180, index * pitch + 600, 4180) for index in range(fingers)]
+    cell = DeviceCell(None, None, Rect(0, 0, fingers * pitch + 160, 4000), strips, gates,
+                      Rect(0, -180, fingers * pitch + 160, 4180))
+    device = Device(name, "sg13_lv_nmos", dict(nets, b="vss"),
+                    {"w": 4e-6 * fingers, "l": 0.3e-6, "ng": fingers, "m": 1}, 1)
+    return plan_mos(device, cell, "vss", wide)
+
+
+def cascode_tile(fingers: int, wide: tuple):
+    return fake_tile("XMCM", {"d": "iout", "g": "vbc", "s": "nm"}, fingers, wide)
+
+
+@pytest.mark.parametrize("fingers, stubs", [(1, 1), (2, 1), (3, 2), (18, 9), (30, 15)])
+def test_wide_net_gets_one_stub_for_every_two_fingers(fingers, stubs):
+    tile = cascode_tile(fingers, ("nm", "iout"))
+    nets = [stub.net for stub in tile.stubs]
+    assert nets.count("nm") == stubs and nets.count("iout") == stubs and nets.count("vbc") == 1
+    # source and drain stubs alternate, so both spread along the device
+    assert [net for net in nets if net != "vbc"] == ["nm", "iout"] * stubs
+
+
+def test_narrow_net_keeps_one_stub():
+    tile = cascode_tile(30, ("iout",))
+    nets = [stub.net for stub in tile.stubs]
+    assert nets.count("nm") == 1 and nets.count("iout") == 15
+
+
+def test_stage_cascodes_carry_equal_current_per_stub():
+    # per-stub current of MCD (diode current) and MCM (r times it)
+    from hubradix.layout.netlist import read_netlist
+    from hubradix.layout.tiles import stub_count
+
+    circuit = read_netlist(Path(__file__).resolve().parents[1] / "views" / "cm_stage.spice")
+    mcd, mcm = circuit.device("XMCD"), circuit.device("XMCM")
+    wide = PLACEMENTS["cm_stage"].wide
+    ratio = int(mcm.params["ng"]) / int(mcd.params["ng"])
+    per_stub = {"MCD": 1 / stub_count(mcd, "nd", wide), "MCM": ratio / stub_count(mcm, "nm", wide)}
+    assert per_stub["MCM"] == pytest.approx(per_stub["MCD"], rel=0.07)
+
+
+# ===========================================================================
+# Shield track above the held gate
+# ===========================================================================
+
+@pytest.mark.parametrize("other", ["nd", "zz"])
+def test_shield_takes_the_track_above_the_quiet_net(other):
+    # the shield wins whether the other net sorts before or after it
+    spans = {"g2": (0, 10000), "vss": (0, 20000), other: (0, 10000)}
+    assert assign_tracks(spans, {}, ("g2",), shields=("vss",)) == {"g2": 0, "vss": 1, other: 2}
+
+
+def test_without_shield_left_edge_order_fills_the_track_above():
+    spans = {"g2": (0, 10000), "vss": (0, 20000), "nd": (0, 10000)}
+    assert assign_tracks(spans, {}, ("g2",)) == {"g2": 0, "nd": 1, "vss": 2}
+
+
+def test_shield_that_must_wait_does_not_block_the_channel():
+    spans = {"g2": (0, 10000), "vss": (0, 20000), "nd": (0, 10000)}
+    levels = assign_tracks(spans, {"nd": {"vss"}}, ("g2",), shields=("vss",))
+    assert levels["g2"] == 0 and levels["nd"] < levels["vss"]
+
+
+def test_stage_layout_puts_vss_above_g2():
+    placement = PLACEMENTS["cm_stage"]
+    assert placement.quiet == ("g2",) and placement.shields == ("vss",)
+
+
+def mirror_tiles(pattern: str) -> list:
+    diode = {"d": "nd", "g": "iin", "s": "vss"}
+    mirror = {"d": "nm", "g": "g2", "s": "vss"}
+    return [fake_tile(f"X{index}", diode if kind == "D" else mirror, 1) for index, kind in enumerate(pattern)]
+
+
+def test_held_gate_stubs_sit_beside_diode_drains_and_never_beside_its_gate():
+    from hubradix.layout.rows import neutralise
+
+    tiles = mirror_tiles("DMMDMMD")
+    neutralise(tiles, ("g2",))
+    order = [stub.net for tile in tiles for stub in tile.stubs]
+    assert order == ["iin", "nd", "g2", "nm", "nm", "g2", "nd", "iin", "nm", "g2", "g2", "nm", "iin", "nd"]
+    for index, net in enumerate(order):
+        if net == "g2":
+            assert "iin" not in {order[index - 1], order[index + 1]}
+    # the gate stubs beside a diode drain run on past their track
+    from hubradix.layout import rules
+    reaching = [stub.net for tile in tiles for stub in tile.stubs if stub.reach == rules.NEUTRAL_REACH]
+    assert reaching == ["g2", "g2"] and rules.NEUTRAL_REACH > 0
+
+
+def test_stage_mirror_has_six_gate_stubs_beside_diode_drains():
+    from hubradix.layout.rows import neutralise
+
+    tiles = mirror_tiles("DMMDMMDMMDMMDMMD")
+    neutralise(tiles, ("g2",))
+    assert sum(stub.reach > 0 for tile in tiles for stub in tile.stubs) == 6
+
+
+def test_gate_stub_stops_short_of_an_upper_stub_at_its_slot():
+    from hubradix.layout import rules
+    from hubradix.layout.geometry import Rect
+    from hubradix.layout.rows import Frame
+    from hubradix.layout.tiles import Stub, Tile
+    from hubradix.layout.wiring import plan_routes
+
+    class Row:
+        def __init__(self, upper, tiles):
+            self.upper, self.tiles = upper, tiles
+
+        def frame(self):
+            return Frame(0, 0, self.upper)
+
+        def rail_centre(self):
+            return 0
+
+    def tile(stub):
+        return Tile("X", "vss", [stub], (0, 0), 0)
+
+    tracks = {"g2": 5000, "up": 6500}
+    spans = {net: (0, 20000) for net in tracks}
+    for upper_x, expected in ((4000, 5000 + rules.VIA_REACH + 2000),
+                              (1000, 6500 - rules.VIA_REACH - rules.M2_SPACE)):
+        held = Stub("g2", True, [2000], slot=1000, reach=2000)
+        other = Stub("up", True, [-9000], slot=upper_x)
+        routes = plan_routes((Row(False, [tile(held)]), Row(True, [tile(other)])), [], tracks, spans)
+        wire = next(rect for layer, rect in routes["g2"].wires if layer == rules.METAL2)
+        assert wire.y1 == expected

@@ -16,8 +16,8 @@ import numpy as np
 import pytest
 
 from hubradix import measure
-from hubradix.measure import (BIAS_LINES, BenchDataError, DRIFT_LIMIT_V, LOGIC_MARGIN, LSB_LEVELS, MATCH_LIMIT_V, MEMORY_KINDS,
-                              MIN_POINTS_HALF, MS_ON_LIMIT_V, SETTLE_KINDS, STATIC_INPUTS,
+from hubradix.measure import (BIAS_LINES, BenchDataError, DRIFT_LIMIT_V, LOGIC_MARGIN, LSB_LEVELS, MEMORY_KINDS,
+                              MIN_POINTS_HALF, MS_ON_LIMIT_V, SAT_DEVICES, SETTLE_KINDS, STATIC_INPUTS,
                               TRANSFER_KINDS, memory_figures, settle_figures, transfer_figures)
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -33,8 +33,9 @@ VDD        = 1.2
 LSB        = FULL_SCALE / LSB_LEVELS
 SLOPE      = 1.6
 INTERCEPTS = {0: 6.4e-4, 1: 4.96e-4}
-BIAS       = {"vbc": 0.69, "vbp": 0.36, "vbf": 0.64}
-THRESHOLD  = {"n_cascode": 0.23, "p_source": 0.37, "p_cascode": 0.40}
+# replica VDS (negative for a PMOS) and VDSAT: 100 mV of margin everywhere
+SAT_VDS    = 0.3
+SAT_VDSAT  = 0.2
 # start and end voltage of every bias line, in BIAS_LINES order
 STILL      = (0.65, 0.65, 0.72, 0.72, 0.65, 0.65, 0.36, 0.36, 0.59, 0.59)
 LOW, HIGH  = 8e-8, 1.2
@@ -103,14 +104,26 @@ def level_line(level: dict) -> str:
     return f"level {level['kind']} {number_text(level['x'])} {values}"
 
 
-def bench_text(levels: list, stage=(FULL_SCALE, VDD), bias=tuple(BIAS.values()),
-               threshold=tuple(THRESHOLD.values()), end: bool = True, extra: list = (),
-               drift=STILL) -> str:
+def sat_lines(count: int, changes: dict = None) -> list:
+    """changes: (level index, device) to (vds, vdsat), or to None to drop the line."""
     lines = []
-    for key, values in (("stage", stage), ("bias", bias), ("threshold", threshold), ("drift", drift)):
+    for index in range(count):
+        for device, kind in SAT_DEVICES.items():
+            values = (SAT_VDS if kind == "nmos" else -SAT_VDS, SAT_VDSAT)
+            values = (changes or {}).get((index, device), values)
+            if values is not None:
+                lines.append(f"sat {index} {device} {kind} {number_text(values[0])} {number_text(values[1])}")
+    return lines
+
+
+def bench_text(levels: list, stage=(FULL_SCALE, VDD), end: bool = True, extra: list = (),
+               drift=STILL, sat: dict = None) -> str:
+    lines = []
+    for key, values in (("stage", stage), ("drift", drift)):
         if values is not None:
             lines.append(" ".join([key] + [number_text(value) for value in values]))
     lines += [level_line(level) for level in levels]
+    lines += sat_lines(len(levels), sat)
     if end:
         lines.append("end")
     lines += list(extra)
@@ -210,7 +223,6 @@ def bump_response(levels: list, bumped: int, bump: float) -> tuple:
 
 def test_limits_are_the_intended_values():
     assert MS_ON_LIMIT_V == 0.002
-    assert MATCH_LIMIT_V == 0.010
     assert DRIFT_LIMIT_V == 0.001
     assert BIAS_LINES == ("vbf", "vbr", "vbc", "vbp", "vth")
     assert MIN_POINTS_HALF == 3
@@ -225,7 +237,8 @@ def test_limits_are_the_intended_values():
 
 def test_transfer_run_gives_every_figure():
     figures = transfer_figures(TRANSFER_CASE.read_text())
-    assert set(figures) == {"gain", "nonlin_pct", "idd_ma"}
+    assert set(figures) == {"gain", "nonlin_pct", "idd_ma", "drain_match_mv", "sat_margin_mv"} | {
+        f"sat_{device.lower()}_mv" for device in SAT_DEVICES}
     assert all(math.isfinite(value) for value in figures.values())
 
 
@@ -240,6 +253,29 @@ def test_transfer_run_agrees_with_numpy_fit():
                                                   rel=0, abs=1e-9)
     supply = max(-level["supply"] for level in levels)
     assert figures["idd_ma"] == pytest.approx(1e3 * supply, rel=1e-12)
+    check_operating_figures(figures, text, levels)
+
+
+def read_margins(text: str) -> dict:
+    # VDS - VDSAT of every 'sat' line, a PMOS reading its VDS with the sign turned
+    margins = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "sat":
+            vds, vdsat = float(fields[4]), float(fields[5])
+            margins.setdefault(fields[2], []).append(1e3 * ((vds if fields[3] == "nmos" else -vds) - vdsat))
+    return margins
+
+
+def check_operating_figures(figures: dict, text: str, levels: list):
+    margins = read_margins(text)
+    assert sorted(margins) == sorted(SAT_DEVICES)
+    assert all(len(values) == len(levels) for values in margins.values())
+    assert figures["sat_margin_mv"] == pytest.approx(min(min(values) for values in margins.values()),
+                                                     abs=1e-9)
+    assert figures["sat_mrc_mv"] == pytest.approx(min(margins["MRC"]), abs=1e-9)
+    assert figures["drain_match_mv"] == pytest.approx(
+        1e3 * max(abs(level["nm"] - level["nd"]) for level in levels), abs=1e-9)
 
 
 def test_exact_line_gives_its_slope_and_no_error():
@@ -327,14 +363,17 @@ def test_minimum_fit_points_in_one_half_pass(half):
 
 def test_memory_run_gives_its_figure():
     figures = memory_figures(MEMORY_CASE.read_text())
-    assert set(figures) == {"memory_lsb"}
+    assert set(figures) == {"memory_lsb", "drain_match_mv", "sat_margin_mv"} | {
+        f"sat_{device.lower()}_mv" for device in SAT_DEVICES}
     assert math.isfinite(figures["memory_lsb"]) and figures["memory_lsb"] > 0
 
 
 def test_memory_run_agrees_with_hand_formula():
     text = MEMORY_CASE.read_text()
     expected = memory_by_hand(read_levels(text), full_scale_of(text))
-    assert memory_figures(text)["memory_lsb"] == pytest.approx(expected, rel=1e-9)
+    figures = memory_figures(text)
+    assert figures["memory_lsb"] == pytest.approx(expected, rel=1e-9)
+    check_operating_figures(figures, text, read_levels(text))
 
 
 def test_memory_by_hand_numbers():
@@ -505,49 +544,126 @@ def test_switch_just_inside_limit_passes(bench, sign):
     BENCHES[bench][0](last_level(bench, g2=g1 + sign * (MS_ON_LIMIT_V - STEP)))
 
 
-@pytest.mark.parametrize("bench", BENCHES)
-@pytest.mark.parametrize("sign", [1, -1])
-def test_drain_mismatch_just_past_limit_fails(bench, sign):
-    nd = last_value(bench, "nd")
-    with pytest.raises(BenchDataError, match="MM drain"):
-        BENCHES[bench][0](last_level(bench, nm=nd + sign * (MATCH_LIMIT_V + STEP)))
+# ===========================================================================
+# Drain match and saturation margin, judged by their own rows
+# ===========================================================================
+
+def own_row(name: str) -> dict:
+    with (ROOT / "signoff" / "stage.toml").open("rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+MATCH_ROW = {"transfer": "drain_match", "memory": "drain_match_ends"}
+SAT_ROW   = {"transfer": "saturation", "memory": "saturation_ends"}
+
+
+def test_drain_match_and_saturation_rows():
+    for bench in BENCHES:
+        assert own_row(MATCH_ROW[bench]) | {"figure": None} == {
+            "name": MATCH_ROW[bench], "figure": None, "max": 10, "unit": "mV",
+            "about": own_row(MATCH_ROW[bench])["about"]}
+        assert own_row(MATCH_ROW[bench])["figure"] == f"{bench}.drain_match_mv"
+        assert own_row(SAT_ROW[bench])["figure"] == f"{bench}.sat_margin_mv"
+        assert own_row(SAT_ROW[bench])["min"] == 0
+        assert "max" not in own_row(SAT_ROW[bench])
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_drain_mismatch_just_inside_limit_passes(bench, sign):
+@pytest.mark.parametrize("past", [True, False])
+def test_drain_match_just_either_side_of_its_row(bench, sign, past):
+    # The run still gives every figure; the row judges the match.
+    limit = own_row(MATCH_ROW[bench])["max"]
     nd = last_value(bench, "nd")
-    BENCHES[bench][0](last_level(bench, nm=nd + sign * (MATCH_LIMIT_V - STEP)))
+    offset = (limit + (1 if past else -1) * 1e3 * STEP) * 1e-3
+    figures = BENCHES[bench][0](last_level(bench, nm=nd + sign * offset))
+    assert figures["drain_match_mv"] == pytest.approx(1e3 * offset, abs=1e-6)
+    assert (figures["drain_match_mv"] > limit) == past
+    assert "gain" in figures or "memory_lsb" in figures
 
 
-# Saturation edge of each device written out from VDS = VGS - VT, and the
-# direction in which the node leaves saturation.
-SATURATION_EDGES = {
-    "MCD": ("g1",       BIAS["vbc"] - THRESHOLD["n_cascode"], -1),
-    "MCM": ("node_out", BIAS["vbc"] - THRESHOLD["n_cascode"], -1),
-    "MFC": ("g1",       BIAS["vbp"] + THRESHOLD["p_cascode"], +1),
-    "MF":  ("nf",       BIAS["vbf"] + THRESHOLD["p_source"],  +1),
-}
+def test_drain_match_is_the_largest_of_unequal_levels():
+    for first, second in ((0.004, 0.007), (0.007, 0.004)):
+        levels = changed(changed(good_levels(), 2, nm=good_levels()[2]["nd"] - first),
+                         9, nm=good_levels()[9]["nd"] + second)
+        assert transfer_figures(bench_text(levels))["drain_match_mv"] == pytest.approx(7.0, abs=1e-6)
 
 
-def saturation_case(bench: str, device: str, margin: float) -> str:
-    node, edge, outward = SATURATION_EDGES[device]
-    value = edge + outward * margin
-    fields = {node: value, "g2": value} if node == "g1" else {node: value}
-    return last_level(bench, **fields)
-
-
-@pytest.mark.parametrize("bench", BENCHES)
-@pytest.mark.parametrize("device", SATURATION_EDGES)
-def test_triode_just_past_edge_fails(bench, device):
-    with pytest.raises(BenchDataError, match=f"{device} is in triode"):
-        BENCHES[bench][0](saturation_case(bench, device, STEP))
+def test_wide_mirror_fault_data_prints_a_high_gain():
+    # transfer data of the mirror_wide fault (MM W times 1.4), recorded from
+    # a signoff sim run of the patched copy
+    figures = transfer_figures((CASES / "transfer_mirror_wide_tt.dat").read_text())
+    assert figures["gain"] > 1.75
 
 
 @pytest.mark.parametrize("bench", BENCHES)
-@pytest.mark.parametrize("device", SATURATION_EDGES)
-def test_saturation_just_inside_edge_passes(bench, device):
-    BENCHES[bench][0](saturation_case(bench, device, -STEP))
+@pytest.mark.parametrize("device", SAT_DEVICES)
+@pytest.mark.parametrize("margin", [-1e-3, 1e-3])
+def test_saturation_margin_just_either_side_of_zero(bench, device, margin):
+    # mV just either side of the row's 0 at the last level, both kinds
+    kind = SAT_DEVICES[device]
+    vds = SAT_VDSAT + margin * 1e-3
+    index = len(bench_levels(bench)) - 1
+    text = bench_text(bench_levels(bench), sat={(index, device): (vds if kind == "nmos" else -vds,
+                                                                  SAT_VDSAT)})
+    figures = BENCHES[bench][0](text)
+    assert figures["sat_margin_mv"] == pytest.approx(margin, abs=1e-9)
+    assert figures[f"sat_{device.lower()}_mv"] == pytest.approx(margin, abs=1e-9)
+    assert (figures["sat_margin_mv"] < 0) == (margin < 0)
+
+
+def test_pmos_with_positive_vds_is_reversed_not_saturated():
+    text = bench_text(good_levels(), sat={(0, "MF"): (SAT_VDS, SAT_VDSAT)})
+    assert transfer_figures(text)["sat_mf_mv"] == pytest.approx(-1e3 * (SAT_VDS + SAT_VDSAT))
+
+
+@pytest.mark.parametrize("order", [("MD", "MRC"), ("MRC", "MD")])
+def test_saturation_margin_is_the_least_of_unequal_devices(order):
+    low, high = order
+    sat = {(3, low): (0.23 if low == "MD" else -0.23, 0.2),
+           (11, high): (0.26 if high == "MD" else -0.26, 0.2)}
+    figures = transfer_figures(bench_text(good_levels(), sat=sat))
+    assert figures["sat_margin_mv"] == pytest.approx(30.0, abs=1e-9)
+    assert figures[f"sat_{low.lower()}_mv"] == pytest.approx(30.0, abs=1e-9)
+    assert figures[f"sat_{high.lower()}_mv"] == pytest.approx(60.0, abs=1e-9)
+
+
+def test_saturation_margin_is_the_least_over_levels_of_one_device():
+    for first, second in ((0.21, 0.24), (0.24, 0.21)):
+        figures = transfer_figures(bench_text(good_levels(), sat={(1, "MM"): (first, 0.2),
+                                                                  (14, "MM"): (second, 0.2)}))
+        assert figures["sat_mm_mv"] == pytest.approx(10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_missing_saturation_line_fails(bench):
+    with pytest.raises(BenchDataError, match="saturation values missing"):
+        BENCHES[bench][0](bench_text(bench_levels(bench), sat={(2, "MFC"): None}))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("sat 0 MD nmos 0.3", "5 expected"),
+    ("sat 0 MD nmos 0.3 0.2 0.1", "5 expected"),
+    ("sat 0 MX nmos 0.3 0.2", "unknown device"),
+    ("sat 0 MD pmos -0.3 0.2", "is nmos"),
+    ("sat 16 MD nmos 0.3 0.2", "level index"),
+    ("sat -1 MD nmos 0.3 0.2", "level index"),
+    ("sat 0 MD nmos abc 0.2", "not a number"),
+    ("sat 0 MD nmos 0.3 nan", "not finite"),
+    ("sat 0 MD nmos 0.3 $&ssMD0", "not a number"),
+    ("sat 0 MD nmos 0.3 0", "not positive"),
+])
+def test_garbled_saturation_line_fails(line, message):
+    text = bench_text(good_levels(), sat={(0, "MD"): None}).replace("end\n", line + "\nend\n")
+    with pytest.raises(BenchDataError, match=message):
+        transfer_figures(text)
+
+
+def test_repeated_saturation_line_fails():
+    text = bench_text(good_levels()).replace("end\n", "sat 4 MR pmos -0.3 0.2\nend\n")
+    with pytest.raises(BenchDataError, match="appears twice"):
+        transfer_figures(text)
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -616,13 +732,13 @@ def test_data_after_end_fails(bench):
 
 
 @pytest.mark.parametrize("bench", BENCHES)
-@pytest.mark.parametrize("key", ["stage", "bias", "threshold"])
+@pytest.mark.parametrize("key", ["stage", "drift"])
 def test_missing_header_line_fails(bench, key):
     with pytest.raises(BenchDataError, match=f"'{key}' line is missing"):
         BENCHES[bench][0](bench_text(bench_levels(bench), **{key: None}))
 
 
-@pytest.mark.parametrize("key", ["stage", "bias", "threshold"])
+@pytest.mark.parametrize("key", ["stage", "drift"])
 def test_repeated_header_line_fails(key):
     text = bench_text(good_levels())
     line = next(line for line in text.splitlines() if line.startswith(key + " "))
@@ -630,8 +746,7 @@ def test_repeated_header_line_fails(key):
         transfer_figures(text.replace(line, f"{line}\n{line}"))
 
 
-@pytest.mark.parametrize("key, values", [("stage", (FULL_SCALE,)), ("bias", (0.69, 0.36)),
-                                         ("threshold", (0.23, 0.37, 0.40, 0.1))])
+@pytest.mark.parametrize("key, values", [("stage", (FULL_SCALE,)), ("stage", (FULL_SCALE, VDD, 0.1))])
 def test_header_of_wrong_length_fails(key, values):
     with pytest.raises(BenchDataError, match=f"'{key}' line has"):
         transfer_figures(bench_text(good_levels(), **{key: values}))
@@ -665,7 +780,7 @@ def test_non_numeric_level_input_fails(bench):
 @pytest.mark.parametrize("value", ["abc", "nan"])
 def test_non_numeric_header_field_fails(value):
     with pytest.raises(BenchDataError, match="not"):
-        transfer_figures(bench_text(good_levels(), bias=(0.69, value, 0.64)))
+        transfer_figures(bench_text(good_levels(), stage=(FULL_SCALE, value)))
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -835,9 +950,9 @@ def with_sample(kind: str, current: float = None, half: int = None) -> dict:
 def test_settle_run_gives_both_figures():
     figures = settle_figures(SETTLE_CASE.read_text())
     assert set(figures) == {"error_pct", "stress_v"}
-    assert figures["stress_v"] == pytest.approx(1.60036)
-    # by hand from the down step: |-0.146648 - -0.146778| / |-0.146778 - -0.241598|
-    assert figures["error_pct"] == pytest.approx(100 * 0.130 / 94.820, rel=1e-3)
+    assert figures["stress_v"] == pytest.approx(1.60415)
+    # by hand from the down step: |-0.140246 - -0.140213| / |-0.140213 - -0.241121|
+    assert figures["error_pct"] == pytest.approx(100 * 0.033 / 100.908, rel=1e-3)
 
 
 def test_settle_error_by_hand():

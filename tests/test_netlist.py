@@ -449,3 +449,77 @@ def test_bias_radix_refuses_missing_or_garbled_units(value):
         sizing["bias"]["units_at_radix"] = value
     with pytest.raises(SizingError):
         bias_radix(sizing)
+
+
+# ===========================================================================
+# Saturation replicas against the devices' own VDSAT
+# ===========================================================================
+
+REPLICA_DECK = """replica vdss against the device's own
+{library}
+vn_g  g   0  0.65
+vn_d  d   0  0.25
+vn_s  s   0  0.10
+xn    d   g  s  0  sg13_lv_nmos w=2u l=0.13u ng=1
+vdd   vdd 0  1.2
+vp_g  pg  0  0.55
+vp_d  pd  0  0.80
+vp_s  ps  0  1.10
+xp    pd  pg ps vdd sg13_lv_pmos w=8u l=0.5u ng=1
+{replicas}
+.tran 10p 1n
+.control
+run
+meas tran rn find @n.xsatN.nsg13_lv_nmos[vdss] at=0.5n
+meas tran rp find @n.xsatP.nsg13_lv_pmos[vdss] at=0.5n
+meas tran vn find v(satNd) at=0.5n
+meas tran vp find v(satPd) at=0.5n
+op
+let dn = @n.xn.nsg13_lv_nmos[vdss]
+let dp = @n.xp.nsg13_lv_pmos[vdss]
+print dn dp
+.endc
+.end
+"""
+
+
+def test_replica_reads_the_vdsat_of_its_device(tmp_path):
+    # Second simulation: the replica copies VGS, VDS and VSB of a device at
+    # a raised source, and its vdss must equal the device's own.
+    from hubradix.kit import mos_library
+    from hubradix.netlist.benches import Replica
+
+    replicas = render("saturation.spice.j2", read_sizing(), saturation=[
+        Replica("N", "nmos", "d", "g", "s", "0", 2.0, 0.13, "sample"),
+        Replica("P", "pmos", "pd", "pg", "ps", "vdd", 8.0, 0.5, "sample")])
+    figures = run_ngspice(REPLICA_DECK.format(library=mos_library("tt"), replicas=replicas),
+                          tmp_path / "replica")
+
+    assert figures["vn"] == pytest.approx(0.15, abs=1e-6)
+    assert figures["vp"] == pytest.approx(-0.30, abs=1e-6)
+    assert 0.05 < figures["dn"] < 0.4 and 0.05 < figures["dp"] < 0.4
+    assert figures["rn"] == pytest.approx(figures["dn"], rel=0.002)
+    assert figures["rp"] == pytest.approx(figures["dp"], rel=0.002)
+
+
+def test_every_signal_path_device_has_a_replica():
+    from hubradix.measure import SAT_DEVICES
+    from hubradix.netlist.benches import SIGNAL_PATH, replicas
+
+    assert list(SIGNAL_PATH) == list(SAT_DEVICES)
+    assert {name: kind for name, (kind, *_) in SIGNAL_PATH.items()} == SAT_DEVICES
+    sizing = read_sizing()
+    found = {replica.name: replica for replica in replicas(sizing)}
+    assert (found["MCD"].w, found["MCD"].l) == (sizing["cascode"]["unit_w"], sizing["cascode"]["unit_l"])
+    mf = sizing["device"]["MF"]
+    assert (found["MF"].w, found["MF"].l) == (mf["w"] / mf["ng"], mf["l"])
+
+
+def test_transfer_deck_reads_every_replica_at_every_level():
+    deck = transfer_deck(read_sizing())
+    from hubradix.measure import SAT_DEVICES
+    for device in SAT_DEVICES:
+        assert f"xsat{device} " in deck
+        for index in (0, 15):
+            assert f'echo "sat {index} {device} ' in deck
+    assert "@n.xsatMRC.nsg13_lv_pmos[vdss]" in deck

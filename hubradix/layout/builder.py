@@ -80,7 +80,8 @@ def assemble(circuit, placement, lower, upper, book, caps, cap_cells, start, abo
         below.setdefault(chain[-1], set()).update(below.get(net, set()) - set(chain))
         extra[net] = chain[1:]
     levels = assign_tracks(spans, below, placement.quiet, placement.clocks,
-                           first=tuple(name for chain in extra.values() for name in chain))
+                           first=tuple(name for chain in extra.values() for name in chain),
+                           shields=placement.shields)
     for net, chain in extra.items():
         if [levels[name] for name in chain] != list(range(levels[net] + 1, levels[net] + len(chain) + 1)):
             raise LayoutError(f"channel: the tracks of wide net {net} are not adjacent")

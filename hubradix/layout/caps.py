@@ -71,17 +71,27 @@ def cap_variant(device) -> pcells.Variant:
 
 def block_width(cells: list) -> int:
     widths = [dict(cell.variant.params)["w"] for cell in cells]
-    return ROW_GAP + sum(ISLAND_GAP + width for width in widths) + CAP_GAP * (len(widths) - 1) \
+    width = ROW_GAP + sum(ISLAND_GAP + width for width in widths) + CAP_GAP * (len(widths) - 1) \
         + PLATE_MARGIN
+    if len(widths) > 1:
+        width += PLATE_MARGIN // 2 + ISLAND_SIZE // 2
+    return width
 
 
 def place_caps(devices: list, cells: list, start: int) -> list:
+    # The last cap takes its island right of the plate, past the channel
+    # tracks that end under the block, so that its top plate's riser crosses
+    # none of them.
     sites = []
     island = start + ROW_GAP
-    for device, cell in zip(devices, cells):
+    for index, (device, cell) in enumerate(zip(devices, cells)):
         site = CapSite(device, cell)
-        site.island = island
-        site.x = island + ISLAND_GAP
+        if index == len(devices) - 1 and len(devices) > 1:
+            site.x = island + PLATE_MARGIN // 2
+            site.island = site.x + site.width + ISLAND_GAP
+        else:
+            site.island = island
+            site.x = island + ISLAND_GAP
         site.plate = site.x - PLATE_MARGIN // 2
         island = site.x + site.width + CAP_GAP
         sites.append(site)

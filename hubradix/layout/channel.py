@@ -17,11 +17,13 @@ def interval(xs: list) -> tuple:
     return x0, x1
 
 
-def assign_tracks(spans: dict, below: dict, quiet: tuple = (), clocks: tuple = (), first: tuple = ()) -> dict:
+def assign_tracks(spans: dict, below: dict, quiet: tuple = (), clocks: tuple = (), first: tuple = (),
+                  shields: tuple = ()) -> dict:
     # Left-edge packing from the bottom track up. A net waits until every net
     # that must lie below it has a track. Quiet nets take the lowest tracks,
-    # and clock nets keep CLOCK_GUARD free tracks above the last quiet one
-    # unless nothing else is ready.
+    # a shield net the track right above them, and clock nets keep
+    # CLOCK_GUARD free tracks above the last quiet one unless nothing else is
+    # ready.
     under = {net: set() for net in spans}
     for low, highs in below.items():
         for high in highs:
@@ -38,10 +40,13 @@ def assign_tracks(spans: dict, below: dict, quiet: tuple = (), clocks: tuple = (
             raise LayoutError("channel: cyclic track order among " + ", ".join(sorted(remaining)))
         chosen = [net for net in first if net in ready]
         chosen += [net for net in quiet if net in ready][:1]
+        if last_quiet == level - 1 and not chosen:
+            chosen = [net for net in shields if net in ready and net not in levels][:1]
         if chosen:
             last_quiet = level
         guarded = last_quiet is not None and level <= last_quiet + CLOCK_GUARD
-        candidates = [net for net in ready if net not in chosen and net not in quiet and net not in first]
+        candidates = [net for net in ready if net not in chosen and net not in quiet and net not in first
+                      and not (net in shields and last_quiet == level)]
         if guarded:
             candidates = [net for net in candidates if net not in clocks] or \
                          ([] if chosen else candidates)

@@ -25,6 +25,7 @@ class Placement:
     substrate: str = "vss"
     pairs: tuple = ()          # differential nets routed on tracks of one span
     wide: tuple = ()           # nets that carry the stage current, on wide tracks
+    shields: tuple = ()        # static net on the track right above the quiet ones
 
 
 # ===========================================================================
@@ -65,12 +66,13 @@ CM_STAGE = Placement(
                                        "XMBM"],
                 well="vdd"),
           Group(("XMBC", "XMBT", "XMBU"), well="top")),
-    caps=("XCH", "XCB"),
+    caps=("XCB", "XCH"),
     labels=("g2", "gb"),
     quiet=("g2",),
     clocks=("phi", "phib", "dly1", "clkc", "hold"),
     pairs=(("pa1", "pa2"), ("x1", "x2"), ("outn", "outp"), ("sn", "rn"), ("q", "qb")),
-    wide=("iin", "iout", "nd", "nm", "nf", "nr", "ref"))
+    wide=("iin", "iout", "nd", "nm", "nf", "nr", "ref"),
+    shields=("vss",))
 
 PLACEMENTS = {
     "cm_stage": CM_STAGE,
@@ -123,7 +125,7 @@ def expand_mirror(circuit: Circuit, placement: Placement) -> Placement:
         groups.append(group)
     return Placement(tuple(groups), placement.pmos, placement.caps, placement.labels,
                      placement.quiet, placement.clocks, placement.substrate, placement.pairs,
-                     placement.wide)
+                     placement.wide, placement.shields)
 
 
 def placement_for(circuit: Circuit) -> Placement:
@@ -175,7 +177,8 @@ def check(circuit: Circuit, placement: Placement):
         raise LayoutError(f"{where}: not placed: {', '.join(missing)}")
 
     paired = [net for pair in placement.pairs for net in pair] + list(placement.wide)
-    for net in tuple(placement.labels) + tuple(placement.quiet) + tuple(placement.clocks) + tuple(paired):
+    for net in (tuple(placement.labels) + tuple(placement.quiet) + tuple(placement.clocks) + tuple(paired)
+                + tuple(placement.shields)):
         if net not in nets:
             raise LayoutError(f"{where}: net {net} is not in the netlist")
     if placement.nmos and placement.substrate not in nets:

@@ -92,12 +92,16 @@ def mos_variant(device) -> pcells.Variant:
 
 def build_rows(circuit: Circuit, placement: Placement, cells: dict) -> tuple:
     def tiles_of(group, rail):
-        return [plan_mos(circuit.device(name), cells[mos_variant(circuit.device(name))], rail)
+        return [plan_mos(circuit.device(name), cells[mos_variant(circuit.device(name))], rail,
+                         placement.wide)
                 for name in group.devices]
 
     lower = Row(False, [Segment(placement.substrate, [], False)])
     for group in placement.nmos:
-        lower.segments[0].groups.append((group.matched, tiles_of(group, placement.substrate)))
+        tiles = tiles_of(group, placement.substrate)
+        if group.matched:
+            neutralise(tiles, placement.quiet)
+        lower.segments[0].groups.append((group.matched, tiles))
 
     upper = Row(True)
     for group in placement.pmos:
@@ -115,6 +119,55 @@ def build_rows(circuit: Circuit, placement: Placement, cells: dict) -> tuple:
     return lower, upper
 
 
+def face(tile, net: str, right: bool):
+    # the stubs of net go to the right end of the tile, or to the left end
+    tile.stubs.sort(key=lambda stub: (stub.net == net) == right)
+
+
+def reach(tile, gate: str):
+    for stub in tile.stubs:
+        if stub.net == gate:
+            stub.reach = rules.NEUTRAL_REACH
+
+
+def neutralise(tiles: list, held: tuple):
+    # The held gate couples to the input node in every hold phase, through
+    # the diode's gate stubs that cross its track and through the switch.
+    # The diode's drain moves by about -0.46 times the input, so the held
+    # gate's stubs are set beside diode drain stubs wherever they can be, and
+    # never beside a diode gate stub: every other diode unit turns its drain
+    # stub to the left, and each held unit turns its gate to a diode drain
+    # beside it or to its held neighbour. A gate stub beside a diode drain runs
+    # on past its track by NEUTRAL_REACH, which sets the size of the
+    # cancelling coupling.
+    diodes = [index for index, tile in enumerate(tiles)
+              if tile.device is not None and any(stub.up for stub in tile.stubs)
+              and tile.device.nets["g"] not in held]
+    for count, index in enumerate(diodes):
+        tile = tiles[index]
+        face(tile, tile.device.nets["d"], right=count % 2 == 0)
+    for left, right in zip([-1] + diodes, diodes + [len(tiles)]):
+        run = list(range(left + 1, right))
+        if not run:
+            continue
+        drain_left = left >= 0 and tiles[left].stubs[-1].net == tiles[left].device.nets["d"]
+        drain_right = right < len(tiles) and tiles[right].stubs[0].net == tiles[right].device.nets["d"]
+        for position, index in enumerate(run):
+            tile = tiles[index]
+            if tile.device is None or not any(stub.up for stub in tile.stubs):
+                continue
+            gate = tile.device.nets["g"]
+            if position == 0 and drain_left:
+                face(tile, gate, right=False)
+                reach(tile, gate)
+            elif position == len(run) - 1 and drain_right:
+                face(tile, gate, right=True)
+                reach(tile, gate)
+            else:
+                # pairs of held units face each other with their gates
+                face(tile, gate, right=position % 2 == 0)
+
+
 def add_feeds(lower: Row, upper: Row, channel_nets: set):
     # A rail reaches the channel through a feed stub when its net has other
     # pins there or another rail segment.
@@ -125,8 +178,16 @@ def add_feeds(lower: Row, upper: Row, channel_nets: set):
         counts[segment.net] = counts.get(segment.net, 0) + 1
     for row, segment in segments:
         if segment.net in channel_nets or counts[segment.net] > 1:
-            feed = plan_feed(segment.net, row.rail_top - rules.RAIL_WIDTH // 2)
-            segment.groups.append((False, [feed]))
+            # A feed after every group, so that a current into the track
+            # reaches the rail near where it enters. With one feed at the
+            # row end, the dumped reference ran along the vss track past the
+            # hold capacitor's landing and lifted its plate by 3 mV in one
+            # decision only.
+            groups = []
+            for group in segment.groups:
+                feed = plan_feed(segment.net, row.rail_top - rules.RAIL_WIDTH // 2)
+                groups += [group, (False, [feed])]
+            segment.groups[:] = groups
             channel_nets.add(segment.net)
 
 

@@ -18,6 +18,7 @@ class Stub:
     up: bool               # to the channel track, otherwise down to the rail
     bars: list             # frame y of each bar centre that the stub taps
     slot: int = 0          # absolute x, set by the row placer
+    reach: int = 0         # run on past the track, without a via
 
 
 @dataclass
@@ -55,7 +56,17 @@ def gate_rows(cell: DeviceCell) -> tuple:
     return d_bar, g_bar
 
 
-def plan_mos(device: Device, cell: DeviceCell, rail: str) -> Tile:
+def stub_count(device: Device, net: str, wide: tuple) -> int:
+    # A net that carries the stage current gets one stub for every two fingers,
+    # so the stubs of MCM and MCD carry equal currents. With one stub per
+    # device, the via pair of MCM carried ten units and that of MCD six, and
+    # the unequal drops moved the MM drain against the MD drain.
+    if net not in wide:
+        return 1
+    return max(1, (int(device.params["ng"]) + 1) // 2)
+
+
+def plan_mos(device: Device, cell: DeviceCell, rail: str, wide: tuple = ()) -> Tile:
     source, drain = device.nets["s"], device.nets["d"]
     bottom = min(strip.y0 for strip in cell.strips)
     d_bar, g_bar = gate_rows(cell)
@@ -71,22 +82,22 @@ def plan_mos(device: Device, cell: DeviceCell, rail: str) -> Tile:
     if "d" not in strips_down:
         bars["d"] = d_bar
 
-    # one stub per net, tapping every bar of that net
-    stubs = {}
+    # stubs of one net tap every bar of that net; the stubs of the source and
+    # drain nets alternate along the device
+    centres = {}
     for terminal in ("s", "g", "d"):
-        if terminal not in bars:
-            continue
-        net = device.nets[terminal]
-        centre = (bars[terminal][0] + bars[terminal][1]) // 2
-        if net not in stubs:
-            stubs[net] = Stub(net, net != rail, [])
-        stubs[net].bars.append(centre)
+        if terminal in bars:
+            centres.setdefault(device.nets[terminal], []).append((bars[terminal][0] + bars[terminal][1]) // 2)
+    columns = [[Stub(net, net != rail, list(ys)) for _ in range(stub_count(device, net, wide))]
+               for net, ys in centres.items()]
+    ordered = []
+    for index in range(max(len(column) for column in columns)):
+        ordered += [column[index] for column in columns if index < len(column)]
 
     pad = poly_pad(cell, g_bar)
     body = (min(cell.activ.x0, pad.x0), max(cell.activ.x1, pad.x1))
     top = pad.y1
-    return Tile(device.name, rail, list(stubs.values()), body, top, device, cell,
-                bars, tuple(strips_down))
+    return Tile(device.name, rail, ordered, body, top, device, cell, bars, tuple(strips_down))
 
 
 def plan_feed(net: str, rail_centre: int) -> Tile:

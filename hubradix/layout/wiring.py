@@ -29,6 +29,7 @@ def plan_routes(rows: tuple, sites: list, track_y: dict, spans: dict, widths: di
         route(net).track = Rect(x0, y - width // 2, x1, y + width // 2)
 
     # stubs up to a track or down to the rail
+    floors = {}
     for row in rows:
         for tile in row.tiles:
             for stub in tile.stubs:
@@ -38,10 +39,26 @@ def plan_routes(rows: tuple, sites: list, track_y: dict, spans: dict, widths: di
                     current.vias.append((rules.VIA1, stub.slot, y))
                 end = track_y[stub.net] if stub.up else row.rail_centre()
                 current.vias.append((rules.VIA2 if stub.up else rules.VIA1, stub.slot, end))
-                current.wires.append((rules.METAL2, Rect(stub.slot - rules.STUB_WIDTH // 2,
-                                                         min(ys + [end]) - rules.VIA_REACH,
-                                                         stub.slot + rules.STUB_WIDTH // 2,
-                                                         max(ys + [end]) + rules.VIA_REACH)))
+                wire = Rect(stub.slot - rules.STUB_WIDTH // 2, min(ys + [end]) - rules.VIA_REACH,
+                            stub.slot + rules.STUB_WIDTH // 2, max(ys + [end]) + rules.VIA_REACH)
+                current.wires.append((rules.METAL2, wire))
+                if row.upper:
+                    floors[stub.slot] = min(floors.get(stub.slot, wire.y0), wire.y0)
+
+    # lower-row stubs that run on past their track stop short of any
+    # upper-row stub at their slot
+    for tile in rows[0].tiles:
+        for stub in tile.stubs:
+            if not stub.reach:
+                continue
+            current = routes[stub.net]
+            index, (layer, wire) = next((index, item) for index, item in enumerate(current.wires)
+                                        if item[0] == rules.METAL2 and wire_at(item[1], stub.slot))
+            top = wire.y1 + stub.reach
+            if stub.slot in floors:
+                top = min(top, floors[stub.slot] - rules.M2_SPACE)
+            if top > wire.y1:
+                current.wires[index] = (layer, Rect(wire.x0, wire.y0, wire.x1, top))
 
     # capacitor plates through Metal4
     for site in sites:
@@ -59,10 +76,17 @@ def plan_routes(rows: tuple, sites: list, track_y: dict, spans: dict, widths: di
                 current.wires.append((rules.METAL5, centred(x, end, ISLAND_SIZE, ISLAND_SIZE)))
                 current.vias.append((rules.TOPVIA1, x, end))
                 plate = site.plate_metal()
-                current.wires.append((rules.TOPMETAL1, Rect(x - reach, end - rules.TM1_WIDTH // 2,
-                                                            plate.x0 + rules.TM1_WIDTH,
-                                                            end + rules.TM1_WIDTH // 2)))
+                if x < plate.x0:
+                    x0, x1 = x - reach, plate.x0 + rules.TM1_WIDTH
+                else:
+                    x0, x1 = plate.x1 - rules.TM1_WIDTH, x + reach
+                current.wires.append((rules.TOPMETAL1, Rect(x0, end - rules.TM1_WIDTH // 2,
+                                                            x1, end + rules.TM1_WIDTH // 2)))
     return routes
+
+
+def wire_at(rect: Rect, x: int) -> bool:
+    return rect.x0 < x < rect.x1
 
 
 # ===========================================================================

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import SizingError, render
@@ -93,11 +94,66 @@ def radix(sizing: dict) -> float:
     return float(value)
 
 
+# ===========================================================================
+# Saturation replicas
+# ===========================================================================
+
+@dataclass(frozen=True)
+class Replica:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    instant: str               # "sample": end of track, "held": in hold
+
+
+# device: kind, drain, gate, source, bulk, size, instant. The input side is
+# read at the end of track and the output side in hold. MMP and MCMP are the
+# preceding stage's mirror and cascode, whose drain is the input node of the
+# stage under test.
+SIGNAL_PATH = {
+    "MD":   ("nmos", "xdut.nd",  "iin",     "0",       "0",    "unit",    "sample"),
+    "MCD":  ("nmos", "iin",      "vbc",     "xdut.nd", "0",    "cascode", "sample"),
+    "MF":   ("pmos", "xdut.nf",  "vbf",     "vddd",    "vddd", "MF",      "sample"),
+    "MFC":  ("pmos", "iin",      "vbp",     "xdut.nf", "vddd", "MFC",     "sample"),
+    "MMP":  ("nmos", "xpre.nm",  "xpre.g2", "0",       "0",    "unit",    "sample"),
+    "MCMP": ("nmos", "nin",      "vbc",     "xpre.nm", "0",    "cascode", "sample"),
+    "MM":   ("nmos", "xdut.nm",  "xdut.g2", "0",       "0",    "unit",    "held"),
+    "MCM":  ("nmos", "iout",     "vbc",     "xdut.nm", "0",    "cascode", "held"),
+    "MR":   ("pmos", "xdut.nr",  "vbr",     "vddd",    "vddd", "MR",      "held"),
+    "MRC":  ("pmos", "xdut.ref", "vbp",     "xdut.nr", "vddd", "MRC",     "held"),
+}
+
+
+def finger(sizing: dict, size: str) -> tuple:
+    try:
+        if size == "unit":
+            return sizing["mirror"]["unit_w"], sizing["mirror"]["unit_l"]
+        if size == "cascode":
+            return sizing["cascode"]["unit_w"], sizing["cascode"]["unit_l"]
+        device = sizing["device"][size]
+        return device["w"] / device["ng"], device["l"]
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise SizingError(f"the sizing file lacks a value (size of {size}: {error})") from error
+
+
+def replicas(sizing: dict) -> list:
+    found = []
+    for name, (kind, drain, gate, source, bulk, size, instant) in SIGNAL_PATH.items():
+        w, l = finger(sizing, size)
+        found.append(Replica(name, kind, drain, gate, source, bulk, w, l, instant))
+    return found
+
+
 def levels_deck(sizing: dict, schedule, name: str, header: str) -> str:
     return render("transfer.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
                   bias_radix=bias_radix(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
-                  levels=schedule.samples, stop_ns=schedule.stop_ns)
+                  levels=schedule.samples, stop_ns=schedule.stop_ns, saturation=replicas(sizing))
 
 
 def bias_radix(sizing: dict) -> float:

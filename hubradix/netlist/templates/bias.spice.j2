@@ -32,7 +32,7 @@ xpcas  rbp  rbp  vdd  vdd  sg13_lv_pmos w={{ bias.pcascode_w | um }} l={{ bias.p
 icas   vdd  rbc  {{ bias.cascode_ua | ua }}
 xcas   rbc  rbc  0    0    sg13_lv_nmos w={{ bias.cascode_w | um }} l={{ bias.cascode_l | um }} ng=1 m=1
 ithr   vdd  rth  {{ ((ib + 0.5 * ifs) / unit.diode_units) | ua }}
-xthc   rth  rbc  nthr 0    sg13_lv_nmos w={{ sizing.cascode.unit_w | um }} l={{ sizing.cascode.unit_l | um }} ng=1 m=1
+xthc   rth  rbc  nthr 0    sg13_lv_nmos w={{ (sizing.cascode.unit_w * sizing.cascode.unit_fingers) | um }} l={{ sizing.cascode.unit_l | um }} ng={{ sizing.cascode.unit_fingers | fingers }} m=1
 xthd   nthr rth  0    0    sg13_lv_nmos w={{ unit.unit_w | um }} l={{ unit.unit_l | um }} ng=1 m=1
 ebf    vbf  0    rbf  0  1
 ebr    vbr  0    rbr  0  1

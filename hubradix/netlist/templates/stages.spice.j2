@@ -26,7 +26,6 @@ vphi1  phi1  0  pwl({% for t, v in phase1 %}{{ "%.4f" | format(t) }}n {{ "{vdd}"
 vphi2  phi2  0  pwl({% for t, v in phase2 %}{{ "%.4f" | format(t) }}n {{ "{vdd}" if v else "0" }} {% endfor %})
 
 {% include "bias.spice.j2" %}
-{% include "thresholds.spice.j2" %}
 
 * ===========================================================================
 * Preceding stage, stage under test, load stage

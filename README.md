@@ -33,11 +33,25 @@ The Makefile exports `PDK=ihp-sg13g2`, because the machine default names another
 
 ### 3.2 Python packages
 
-The package needs Python 3.11 or later with numpy, scipy, optuna, jinja2, gdstk and klayout, and pytest for the tests. Every one of them is served by PyPI, and `make` installs them into `.venv`.
+The package needs Python 3.11 or later. The versions are pinned in `pyproject.toml`, because the sizing search must write the same file on every machine, and `make` installs them from PyPI into `.venv`.
+
+| package | version |
+|---|---|
+| numpy | 2.4.6 |
+| scipy | 1.17.1 |
+| optuna | 5.1.0 |
+| jinja2 | 3.1.6 |
+| gdstk | 1.0.2 |
+| klayout | 0.30.12 |
+| pytest (tests) | 9.2.0 |
+
+Every ngspice run that the project starts is stopped after an hour and every KLayout PCell export after ten minutes, with a message that names the tool, the deck or script and the limit.
 
 ## 4 Sign-off
 
 `signoff` is the project's sign-off. `make signoff`, which is part of `make`, runs `signoff run signoff/stage.toml` on the freshly built netlists and layout. The configuration includes the locked specification `signoff/stage.limits.toml`, which must not be edited. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failing items, and every one of them is listed in `signoff/pending`.
+
+Besides the rows of the specification, `signoff/stage.toml` holds own rows of the stage: the memory of the held output, the MM and MD drain match (at most 10 mV), the saturation margin VDS - VDSAT of every signal-path device from the model's `vdss` (at least 0 mV, read through bench replicas because the extracted devices are renumbered) and the device stress. The transfer bench reports the gain, nonlinearity and supply whenever its levels were measured, and voids a run only when the run itself is broken (a missing node, data line or marker, a bias line that moved, the switch not on at the end of track).
 
 CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test` and the whole `signoff run`, and fails when any of them fails. It prints `signoff/pending` and the wall time at the end, also after a failure.
 
