@@ -95,11 +95,13 @@ covered.
      - Bootstrap devices see more than 1.32 V at the edges.
      - serious
      - Biased middle node `mid` on the discharge path.
-     - `settle.stress_v` at most 1.32 V (own row `stress`). Not met: 1.57 to
-       1.63 V on the extracted netlist at 7 corners (CI run on a clean clone,
-       2026-12-20), 1.50 to 1.53 V on the schematic; the largest pairs are
-       logic nodes, and the bootstrap pair `pg` against `top` reaches
-       1.35 to 1.37 V on the schematic. Listed as pending.
+     - `settle.stress_v` at most 1.32 V (own row `stress`). Not met: 1.56 to
+       1.63 V on the extracted netlist at 7 corners (CI run on a clean clone
+       of the nonlinearity repair, 2026-12-20), 1.50 to 1.53 V on the
+       schematic; the largest pairs are logic nodes, and the bootstrap pair
+       `pg` against `top` reaches 1.35 to 1.37 V on the schematic. Two
+       attempts are recorded in "cm_stage: first hand sizing", section 8.
+       Listed as pending.
    * - R9
      - CI would take about 89 minutes on 2 cores.
      - serious
@@ -311,7 +313,11 @@ covers it now or the issue that will.
        the fold tracking, and sizes them for 3 sigma inside the redundancy.
      - not covered yet: the threshold bench with its own row over 40
        samples (stage repairs of the comparator) and the engine's offset
-       model held against it (sizing engine issue).
+       model held against it (sizing engine issue). A hand calculation from
+       the kit's mismatch parameters gives MD alone 0.034 I_FS at one sigma,
+       more than the 0.025 I_FS that 40 passing samples need, so the row
+       needs a larger MD or a changed threshold scheme ("cm_stage: first
+       hand sizing", section 6).
    * - P4
      - The memory and stress figures gated nothing, and a terminal-pair
        stress row that counted the switch's gate-to-bulk voltage (about

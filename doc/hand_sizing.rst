@@ -176,6 +176,19 @@ loads of 6 um gave a hysteresis of over 0.1 I_FS. With the present sizes a
 single stage switched at 0.52 I_FS (true full scale) at tt, ff 85 C, ss 0 C
 and ss 85 C, with about 0.01 I_FS of hysteresis.
 
+The kit gives the threshold of an lv NMOS a mismatch of 3.9 mV divided by
+the square root of its area in um2, and near mid-scale 1 mV on `g1` is
+0.011 I_FS. This gives 0.034 I_FS at one sigma for MD (six units of
+2 um / 0.13 um against a perfect replica), 0.061 I_FS for the preamplifier
+pair and 0.084 I_FS for the one-unit `vth` replica, close to the 0.036,
+0.058 and 0.073 to 0.093 I_FS of the mismatch run in "hub-radix
+architecture", section 2.4. For every one of 40 samples to fall inside the
+redundancy of 0.0625 I_FS the total must be 0.025 I_FS at one sigma or
+less, and MD alone already exceeds it. The
+threshold row therefore needs about four times the MD area (with its
+capacitance on `g1`), or a threshold that does not compare the diode's
+gate voltage with that of another device, which is a change of the plan.
+
 The StrongARM latch fires about 0.5 ns after the sampling edge, when `g1`
 has recovered from the charge of MS and MBI. The reference steering is taken
 from the latch output through one inverter and a NAND, not from the SR
@@ -340,6 +353,37 @@ and not taken: a 2 um / 0.5 um NMOS gate capacitor on `dly1` lowered the
 pair from 1.521 to 1.470 V (schematic, tt, trtol=1), while `st` against
 `ln3` stayed at 1.434 V, so the row would still fail by about 0.1 V on three
 other nodes.
+
+A second attempt was run on a variant that is not in the design, on the
+schematic and once after extraction (settle bench, 2026-12-20). Each pair
+has its own cause, read from the waveforms at tt.
+
+* `dly1`: MHP2 is on while its source `nh` and drain `hold` fall together,
+  so its whole channel capacitance pulls `dly1` down while the only device
+  that holds it (DN, gated by `phib`) turns off.
+* `ln3`: the NAND stack node floats when `rn` is low and takes the channel
+  charge of MLN3B as `phib` falls (-0.23 V).
+* `lp1` and `lp2`: the series PMOS of the SR latch leave their stack nodes
+  floating, and the fast edges of `rn` and `sn` kick them to 1.37 to
+  1.41 V.
+* `pg` against `top`: at hold entry MBT is still on while `gb` discharges,
+  so the top plate drains to 0.83 V and pulls the bottom plate and `pg` to
+  -0.26 and -0.30 V before MBU turns MBT off.
+
+The variant had MHN2 of 0.5 um and MHP1 and MHP2 of 1 um, an SR latch
+without the series PMOS (ratioed, 0.5 um / 0.3 um pull-ups, 0.5 um set and
+reset devices), a 0.5 um NMOS from `ln3` to ground gated by `st`, and MBU
+of 3 um. On the schematic it gave 1.323 to 1.340 V at the seven corners,
+with `dly1` against the supply the largest pair at all of them. After
+extraction at tt (DRC and LVS clean) the pair was 1.583 V again: the
+wiring couples `dly1` to `hold` (6.6 fF), `phib` (5.7 fF), `clkc`
+(4.8 fF) and `nh` (1.9 fF), more than its gate load. In the same run the
+comparator resolved about 1 ns after the sampling edge at one step, while
+the preceding stage had re-entered track, and at the down step the stage
+under test decided 1 where the schematic decides 0 (finding P1 of the
+design review). The variant was not taken.
+The row needs `dly1` held by a strong driver or shielded from the clock
+wires, and the decision moved inside the non-overlap, in one change.
 
 An earlier version of the benches decoupled each bias line with 1 nF. At
 the schematic tt corner ngspice found no operating point by gmin or source
