@@ -2,7 +2,7 @@
 # placement.py   row, group and label tables of each cell
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .netlist import Circuit, LayoutError
 
@@ -123,9 +123,7 @@ def expand_mirror(circuit: Circuit, placement: Placement) -> Placement:
                 raise LayoutError(f"placement of {circuit.name}: no XMD or XMM units in the netlist")
             group = Group(interleave(diode, mirror, ("XMX1", "XMX2")), matched=True)
         groups.append(group)
-    return Placement(tuple(groups), placement.pmos, placement.caps, placement.labels,
-                     placement.quiet, placement.clocks, placement.substrate, placement.pairs,
-                     placement.wide, placement.shields)
+    return replace(placement, nmos=tuple(groups))
 
 
 def placement_for(circuit: Circuit) -> Placement:

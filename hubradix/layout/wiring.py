@@ -29,7 +29,7 @@ def plan_routes(rows: tuple, sites: list, track_y: dict, spans: dict, widths: di
         route(net).track = Rect(x0, y - width // 2, x1, y + width // 2)
 
     # stubs up to a track or down to the rail
-    floors = {}
+    floors, reaching = {}, []
     for row in rows:
         for tile in row.tiles:
             for stub in tile.stubs:
@@ -44,21 +44,18 @@ def plan_routes(rows: tuple, sites: list, track_y: dict, spans: dict, widths: di
                 current.wires.append((rules.METAL2, wire))
                 if row.upper:
                     floors[stub.slot] = min(floors.get(stub.slot, wire.y0), wire.y0)
+                elif stub.reach:
+                    reaching.append((current, len(current.wires) - 1, stub))
 
     # lower-row stubs that run on past their track stop short of any
     # upper-row stub at their slot
-    for tile in rows[0].tiles:
-        for stub in tile.stubs:
-            if not stub.reach:
-                continue
-            current = routes[stub.net]
-            index, (layer, wire) = next((index, item) for index, item in enumerate(current.wires)
-                                        if item[0] == rules.METAL2 and wire_at(item[1], stub.slot))
-            top = wire.y1 + stub.reach
-            if stub.slot in floors:
-                top = min(top, floors[stub.slot] - rules.M2_SPACE)
-            if top > wire.y1:
-                current.wires[index] = (layer, Rect(wire.x0, wire.y0, wire.x1, top))
+    for current, index, stub in reaching:
+        layer, wire = current.wires[index]
+        top = wire.y1 + stub.reach
+        if stub.slot in floors:
+            top = min(top, floors[stub.slot] - rules.M2_SPACE)
+        if top > wire.y1:
+            current.wires[index] = (layer, Rect(wire.x0, wire.y0, wire.x1, top))
 
     # capacitor plates through Metal4
     for site in sites:
@@ -83,10 +80,6 @@ def plan_routes(rows: tuple, sites: list, track_y: dict, spans: dict, widths: di
                 current.wires.append((rules.TOPMETAL1, Rect(x0, end - rules.TM1_WIDTH // 2,
                                                             x1, end + rules.TM1_WIDTH // 2)))
     return routes
-
-
-def wire_at(rect: Rect, x: int) -> bool:
-    return rect.x0 < x < rect.x1
 
 
 # ===========================================================================

@@ -8,7 +8,6 @@
 * copied from the circuit, so that the model's vdss can be read also where
 * the extraction has renumbered the devices.
 {%- for device in saturation %}
-{%- set sign = "" if device.kind == "nmos" else "-" %}
 esat{{ device.name }}d  sat{{ device.name }}d  0  {{ device.drain }}  {{ device.source }}  1
 esat{{ device.name }}g  sat{{ device.name }}g  0  {{ device.gate }}  {{ device.source }}  1
 esat{{ device.name }}b  sat{{ device.name }}b  0  {{ device.bulk }}  {{ device.source }}  1
