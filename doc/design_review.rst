@@ -285,9 +285,11 @@ covers it now or the issue that will.
      - fatal
      - Every comparator resolves inside the non-overlap at every corner;
        the latch clock waits only for the charge kick of MS and MBI.
-     - not covered yet: the decision-time row (0.45 ns) of the settle bench
-       and the threshold-edge transfer case come with the stage repairs of
-       the device stress and the comparator (next issue). Seen since in
+     - not covered yet: the settle bench prints the decision time
+       (`settle.decision_ns`, 1.3 to 2.2 ns after extraction), but its row
+       (0.45 ns) and the threshold-edge transfer case wait for a comparator
+       that meets it ("cm_stage: first hand sizing", sections 6 and 8).
+       Seen since in
        extracted runs: a level of 0.41 I_FS half steered at ss 0 C in one
        layout variant, and the two levels above the threshold 0.36 and
        0.44 % high in one Monte Carlo sample ("cm_stage: first hand

@@ -195,6 +195,31 @@ from the latch output through one inverter and a NAND, not from the SR
 latch, and in the extracted stage it settles 1.3 ns after the edge at
 ss 85 C. The SR latch drives `dout` only.
 
+The settle bench prints the decision time `decision_ns`: from the falling
+`phi` of the stage under test at half its swing to `dout` at 90 % of its
+rail-to-rail swing, the largest over the four samples whose decision
+differs from the one before (the steps and final samples). The table below
+gives it for the committed stage after extraction, from
+``signoff sim signoff/stage.toml settle`` at the seven corners on
+2026-12-20, against the 0.45 ns of the architecture. It is three to five
+times too slow at every corner, so the row is not entered yet.
+
+=========  ============
+corner     decision
+=========  ============
+tt         1.647 ns
+ss_hot     2.180 ns
+ss_cold    2.190 ns
+ff_hot     1.315 ns
+ff_cold    1.258 ns
+sf         1.661 ns
+fs         1.641 ns
+=========  ============
+
+The tt figure was checked once against a second reading of the same deck,
+from `phi1` and `dout` written by ``wrdata`` around the final down step
+(1.647 ns both ways, the case ``tests/cases/settle_tt_dout.dat``).
+
 7  Nonlinearity after extraction
 ===============================
 
@@ -384,6 +409,83 @@ under test decided 1 where the schematic decides 0 (finding P1 of the
 design review). The variant was not taken.
 The row needs `dly1` held by a strong driver or shielded from the clock
 wires, and the decision moved inside the non-overlap, in one change.
+
+A third attempt changed the clock, comparator and latch together and was
+carried through layout and extraction (DRC and LVS clean) in four
+versions, each run with the settle bench at the seven corners
+(``signoff sim``, 2026-12-20). It is not in the design. The changes were
+the following.
+
+* The latch clock `clkc` is an inverter on `phi` itself (1.5 um NMOS,
+  8 um PMOS), so that the latch fires on the sampling edge and the
+  preamplifier's pole, rather than a delay, keeps the charge kick of MS and
+  MBI out of the decision. `dly1` drives the hold NOR only, through a chain
+  of three inverters that holds each node at every edge.
+* The StrongARM latch was widened (tail 12 um, input pair 6 um / 0.18 um,
+  cross-coupled pair 8 um NMOS and 6 um PMOS, reset devices 1 um).
+* The SR latch became a ratioed latch without stacked devices: a falling
+  latch output pulls its side up through one PMOS and the other side down
+  through an inverter and one NMOS, against weak cross-coupled inverters,
+  with `dout` as the latch node.
+* MBU is 3 um.
+
+On the schematic the decision time was 0.18 to 0.31 ns over the corners.
+After extraction it was 0.33 to 0.84 ns, and the figures of the four
+versions were as below.
+
+* With the comparator and latch devices moved next to each other, the
+  channel tracks came out in another order: `nm` moved next to the vss
+  shield and `nd` next to `iin`, the coupling of `g2` to `nm` rose from
+  7.9 to 25 fF and that of `iin` to `nd` from 23 to 75 fF, and the settling
+  row failed with 0.57 to 0.78 %. The later versions gave the builder the
+  order of these analog tracks (`g2`, vss, `nd`, `nm`, `iin`, `nf`) as
+  constraints, which restored the order of the committed layout. On the
+  committed stage the constraints left the GDS the same to the byte, but
+  they made the layout of the mirror_wide fault (wider mirror units)
+  unbuildable, a cycle against the order that the stub slots impose, so
+  they were taken out again. The channel order needs a way to give way to
+  the slot order before it can be kept.
+* With the reference steered from the latch through track as well
+  (following the last decision), the preceding stage's output node fell to
+  0.24 V while that stage tracked after a decision 0, its mirror left
+  saturation, and the output step at its next decision kicked its held
+  gate: the settling figure was 5.3 to 15.4 %. The reference must stay at
+  the output in track, as the committed design has it.
+* With the steering of the committed design (`st` = nand(`phib`, `rn`),
+  `phib` at the output end of the stack) the settling error was 0.022 to
+  0.168 %, the decision time 0.478 (sf), 0.482 (tt), 0.486 (fs), 0.634
+  (ss 85 C), 0.739 (ss 0 C), 0.355 (ff 85 C) and 0.360 ns (ff 0 C), and the
+  stress 1.420 to 1.456 V. The largest pairs were the ratioed latch node
+  `dout` against ground (1.42 to 1.44 V, kicked past the supply while only
+  the 0.5 um keeper holds it), the delay-chain nodes (1.36 to 1.39 V) and
+  `st` against `ln3` (1.37 to 1.39 V). The transfer bench of this version
+  at tt and ff 85 C (``signoff sim``, extracted) gave a gain of 1.573 and
+  1.583, nonlinearity of 0.165 and 0.287 %, drain differences up to
+  6.5 mV and saturation margins of at least 11.9 mV, but a supply current
+  of 0.614 and 0.613 mA, over the 0.6 mA row: the wider latch and its
+  faster clock switch about 24 uA more than the committed stage.
+* A fourth version added a second `phi` inverter at the far end for the
+  bootstrap, moved the delay chain and the hold NOR there (2 um and 4 um
+  devices of 0.3 um), made the latch keepers 1 um and tied the NAND stack
+  node to `st` in track through a 1 um PMOS. It was worse on every count:
+  stress 1.61 to 1.72 V (the stack node pushed above the supply through
+  the new PMOS), decision time 0.37 to 0.84 ns, settling 0.276 % at
+  ss 0 C, and supply 0.617 and 0.626 mA at tt and ff 85 C.
+
+Every small device is drawn as a tile whose gate and drain wiring couple
+several femtofarads (about 7 fF from input to output of a 1 um inverter
+after extraction), so a node driven by a small device follows every fast
+edge of its input or its neighbours by 0.1 to 0.2 V. The row therefore
+needs every logic node of the stage driven by devices that hold it against
+that coupling, and a latch whose nodes are never held by keepers alone
+across an edge, while the slow corners still need about a third less
+delay from the comparator and latch. At ss 0 C the StrongARM latch took
+0.26 to 0.36 ns from its clock to half swing and as long again to 10 %,
+because its input pair sits on the preamplifier's common mode of about
+0.6 V with little overdrive. A faster latch needs more current in the
+preamplifier or in the latch itself, and the supply row leaves 9 uA at
+ff 85 C, so the decision time, the supply and the fold current, which
+takes 352 uA of the 0.58 mA, have to be traded in one sizing.
 
 An earlier version of the benches decoupled each bias line with 1 nF. At
 the schematic tt corner ngspice found no operating point by gmin or source

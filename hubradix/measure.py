@@ -313,11 +313,13 @@ def print_figures(figures: dict):
 # Settle bench
 # ===========================================================================
 
-SETTLE_KINDS = ("init_up", "step_up", "final_up", "init_down", "step_down", "final_down")
+SETTLE_KINDS   = ("init_up", "step_up", "final_up", "init_down", "step_down", "final_down")
+DECISION_KINDS = {"step_up": 1, "final_up": 1, "step_down": -1, "final_down": -1}
+DECISION_WINDOW_NS = 3.0
 
 
 def settle_figures(text: str) -> dict:
-    records = {"sample": {}, "pair": []}
+    records = {"sample": {}, "pair": [], "decision": {}}
     stage = drift = None
     ended = False
     for line_number, line in enumerate(text.splitlines(), 1):
@@ -337,6 +339,14 @@ def settle_figures(text: str) -> dict:
             if fields[1] not in SETTLE_KINDS or fields[1] in records["sample"]:
                 raise BenchDataError(f"{where}: unexpected or repeated sample '{fields[1]}'")
             records["sample"][fields[1]] = [number(field, where) for field in fields[2:]]
+        elif key == "decision" and len(fields) == 5:
+            kind = fields[1]
+            if kind not in DECISION_KINDS or kind in records["decision"]:
+                raise BenchDataError(f"{where}: unexpected or repeated decision '{kind}'")
+            if fields[2] != str(DECISION_KINDS[kind]):
+                raise BenchDataError(f"{where}: decision {kind} moves dout by {fields[2]}, "
+                                     f"expected {DECISION_KINDS[kind]}")
+            records["decision"][kind] = [number(field, where) for field in fields[3:]]
         elif key == "pair" and len(fields) == 5:
             if fields[1] not in ("terminal", "junction"):
                 raise BenchDataError(f"{where}: unknown pair kind '{fields[1]}'")
@@ -355,6 +365,9 @@ def settle_figures(text: str) -> dict:
         raise BenchDataError(f"samples missing: {', '.join(missing)}")
     if not records["pair"]:
         raise BenchDataError("no terminal pair was measured")
+    missing = [kind for kind in DECISION_KINDS if kind not in records["decision"]]
+    if missing:
+        raise BenchDataError(f"decision times missing: {', '.join(missing)}")
 
     vdd = stage[1]
     samples = {}
@@ -379,5 +392,15 @@ def settle_figures(text: str) -> dict:
             raise BenchDataError(f"step {direction}: the output did not move")
         errors.append(100 * abs(step[0] - final[0]) / swing)
 
+    decisions = []
+    for kind, (edge, crossing) in records["decision"].items():
+        if samples[kind][1] != (DECISION_KINDS[kind] > 0):
+            raise BenchDataError(f"sample {kind}: dout moved the other way than its decision")
+        delay = (crossing - edge) * 1e9
+        if not 0 < delay < DECISION_WINDOW_NS:
+            raise BenchDataError(f"sample {kind}: dout crossed {delay:.3f} ns after phi, outside "
+                                 f"0 to {DECISION_WINDOW_NS:g} ns")
+        decisions.append(delay)
+
     stress = max(value for _, _, _, value in records["pair"])
-    return {"error_pct": max(errors), "stress_v": stress}
+    return {"error_pct": max(errors), "stress_v": stress, "decision_ns": max(decisions)}

@@ -16,9 +16,10 @@ import numpy as np
 import pytest
 
 from hubradix import measure
-from hubradix.measure import (BIAS_LINES, BenchDataError, DRIFT_LIMIT_V, LOGIC_MARGIN, LSB_LEVELS, MEMORY_KINDS,
-                              MIN_POINTS_HALF, MS_ON_LIMIT_V, SAT_DEVICES, SETTLE_KINDS, STATIC_INPUTS,
-                              TRANSFER_KINDS, memory_figures, settle_figures, transfer_figures)
+from hubradix.measure import (BIAS_LINES, BenchDataError, DECISION_KINDS, DECISION_WINDOW_NS, DRIFT_LIMIT_V,
+                              LOGIC_MARGIN, LSB_LEVELS, MEMORY_KINDS, MIN_POINTS_HALF, MS_ON_LIMIT_V, SAT_DEVICES,
+                              SETTLE_KINDS, STATIC_INPUTS, TRANSFER_KINDS, memory_figures, settle_figures,
+                              transfer_figures)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -26,6 +27,7 @@ CASES = Path(__file__).parent / "cases"
 TRANSFER_CASE = CASES / "transfer_ext_tt.dat"
 MEMORY_CASE   = CASES / "memory_ext_tt.dat"
 SETTLE_CASE   = CASES / "settle_tt.dat"
+DOUT_CASE     = CASES / "settle_tt_dout.dat"
 
 # synthetic stage
 FULL_SCALE = 160e-6
@@ -908,6 +910,13 @@ SETTLE_SAMPLES = {
     "final_up":   (0.95, 300.0, 1),
     "final_down": (0.05, 100.0, 0),
 }
+# kind: falling phi at half swing, dout at 90 % of its swing (ns)
+DECISIONS = {
+    "step_up":    (23.525, 23.825),
+    "step_down":  (47.525, 47.925),
+    "final_up":   (80.025, 80.375),
+    "final_down": (112.525, 112.725),
+}
 PAIRS = [("terminal", "vbc", "iin", 0.41), ("junction", "0", "iout", -0.39),
          ("terminal", "phi1", "xdut.bot", 1.31)]
 SETTLED_KINDS = [kind for kind in SETTLE_KINDS if not kind.startswith("step")]
@@ -921,15 +930,23 @@ def sample_line(kind: str, x: float, current: float, half: int, g1: float = 0.6,
     return f"sample {kind} {x} {-1e-6 * current!r} {dout!r} {g1!r} {g2!r}"
 
 
+def decision_line(kind: str, edge_ns: float, crossing_ns: float, change: int = None) -> str:
+    change = DECISION_KINDS[kind] if change is None else change
+    return f"decision {kind} {change} {edge_ns * 1e-9!r} {crossing_ns * 1e-9!r}"
+
+
 def settle_text(samples: dict = None, pairs: list = None, stage: str = "stage 0.00016 1.2 3.5",
-                end: bool = True, extra: list = (), drift=STILL, **sample_fields) -> str:
+                end: bool = True, extra: list = (), drift=STILL, decisions: dict = None,
+                **sample_fields) -> str:
     samples = SETTLE_SAMPLES if samples is None else samples
     pairs = PAIRS if pairs is None else pairs
+    decisions = DECISIONS if decisions is None else decisions
     lines = [stage] if stage else []
     if drift is not None:
         lines.append(" ".join(["drift"] + [repr(value) for value in drift]))
     for kind, values in samples.items():
         lines.append(sample_line(kind, *values, **sample_fields.get(kind, {})))
+    lines += [decision_line(kind, *times) for kind, times in decisions.items()]
     lines += [f"pair {kind} {a} {b} {value!r}" for kind, a, b, value in pairs]
     if end:
         lines.append("end")
@@ -947,12 +964,14 @@ def with_sample(kind: str, current: float = None, half: int = None) -> dict:
 # Settle figures
 # ===========================================================================
 
-def test_settle_run_gives_both_figures():
+def test_settle_run_gives_its_figures():
     figures = settle_figures(SETTLE_CASE.read_text())
-    assert set(figures) == {"error_pct", "stress_v"}
-    assert figures["stress_v"] == pytest.approx(1.60415)
-    # by hand from the down step: |-0.140246 - -0.140213| / |-0.140213 - -0.241121|
-    assert figures["error_pct"] == pytest.approx(100 * 0.033 / 100.908, rel=1e-3)
+    assert set(figures) == {"error_pct", "stress_v", "decision_ns"}
+    assert figures["stress_v"] == pytest.approx(1.60407)
+    # by hand from the up step: |-0.240896 - -0.240877| / |-0.240877 - -0.139677|
+    assert figures["error_pct"] == pytest.approx(100 * 0.019 / 101.200, rel=1e-3)
+    # final_down: 114.172 ns - 112.525 ns
+    assert figures["decision_ns"] == pytest.approx(1.647, abs=1e-6)
 
 
 def test_settle_error_by_hand():
@@ -1086,6 +1105,91 @@ def test_missing_settle_stage_line_fails():
 def test_missing_settle_end_marker_fails():
     with pytest.raises(BenchDataError, match="no end marker"):
         settle_figures(settle_text(end=False))
+
+
+# ===========================================================================
+# Decision time
+# ===========================================================================
+
+def test_decision_time_by_hand():
+    # largest of 0.300, 0.400, 0.350 and 0.200 ns
+    assert settle_figures(settle_text())["decision_ns"] == pytest.approx(0.400, abs=1e-9)
+
+
+@pytest.mark.parametrize("late", ["step_up", "final_down"])
+def test_decision_time_takes_the_largest_in_either_order(late):
+    decisions = dict(DECISIONS)
+    edge, crossing = decisions[late]
+    decisions[late] = (edge, edge + 0.61)
+    assert settle_figures(settle_text(decisions=decisions))["decision_ns"] == pytest.approx(0.61, abs=1e-9)
+
+
+@pytest.mark.parametrize("delay, passes", [(DECISION_WINDOW_NS - 0.001, True), (DECISION_WINDOW_NS + 0.001, False),
+                                           (0.001, True), (-0.001, False)])
+def test_decision_time_window(delay, passes):
+    decisions = dict(DECISIONS)
+    edge, _ = decisions["step_down"]
+    decisions["step_down"] = (edge, edge + delay)
+    if passes:
+        assert settle_figures(settle_text(decisions=decisions))["decision_ns"] == \
+            pytest.approx(max(delay, 0.35), abs=1e-9)
+    else:
+        with pytest.raises(BenchDataError, match="sample step_down: dout crossed"):
+            settle_figures(settle_text(decisions=decisions))
+
+
+@pytest.mark.parametrize("kind", list(DECISIONS))
+def test_missing_decision_time_fails(kind):
+    decisions = {other: times for other, times in DECISIONS.items() if other != kind}
+    with pytest.raises(BenchDataError, match=f"decision times missing: {kind}"):
+        settle_figures(settle_text(decisions=decisions))
+
+
+def test_repeated_decision_time_fails():
+    line = decision_line("step_up", *DECISIONS["step_up"])
+    with pytest.raises(BenchDataError, match="unexpected or repeated decision"):
+        settle_figures(settle_text(extra=[]).replace("end\n", f"{line}\nend\n"))
+
+
+@pytest.mark.parametrize("line", [
+    # a failed ngspice measurement leaves its field out
+    "decision step_up 1 2.3525e-08",
+    "decision step_up 1 2.3525e-08 abc",
+    "decision step_up -1 2.3525e-08 2.38e-08",
+    "decision init_up 1 2.3525e-08 2.38e-08",
+])
+def test_garbled_decision_line_fails(line):
+    decisions = {kind: times for kind, times in DECISIONS.items() if kind != "step_up"}
+    with pytest.raises(BenchDataError):
+        settle_figures(settle_text(decisions=decisions, extra=[]).replace("end\n", f"{line}\nend\n"))
+
+
+def test_decision_against_the_latched_level_fails():
+    # every held sample reads the other decision than the way dout crossed
+    samples = {kind: (x, current, 1 - half) for kind, (x, current, half) in SETTLE_SAMPLES.items()}
+    with pytest.raises(BenchDataError, match="dout moved the other way"):
+        settle_figures(settle_text(samples))
+
+
+def test_decision_time_against_the_waveform():
+    # Second measurement of the tt case: phi1 and dout of the same run, written
+    # by wrdata around the largest decision and read by linear interpolation.
+    # A swapped edge, the other threshold or a factor of 2 each miss by more
+    # than 50 ps.
+    data = np.loadtxt(DOUT_CASE, comments="#")
+    time, phi, dout = data[:, 0], data[:, 1], data[:, 3]
+    vdd = 1.2
+    falling = np.where((phi[:-1] > vdd / 2) & (phi[1:] <= vdd / 2))[0][0]
+    edge = np.interp(vdd / 2, [phi[falling + 1], phi[falling]], [time[falling + 1], time[falling]])
+    before, after = dout[time < edge][-1], dout[-1]
+    target = before + 0.9 * (after - before)
+    moving = (dout - target) * np.sign(after - before) >= 0
+    index = np.where(moving & (time > edge))[0][0]
+    crossing = np.interp(target, sorted([dout[index - 1], dout[index]]),
+                         [time[index - 1], time[index]] if dout[index] > dout[index - 1]
+                         else [time[index], time[index - 1]])
+    figure = settle_figures(SETTLE_CASE.read_text())["decision_ns"]
+    assert (crossing - edge) * 1e9 == pytest.approx(figure, abs=0.005)
 
 
 def test_settle_data_after_end_fails():

@@ -32,6 +32,8 @@ class Sample:
     held_ns: float
     period_start_ns: float
     period_end_ns: float
+    edge_ns: float = 0.0       # phi of the stage under test starts to fall
+    change: int = 0            # expected move of dout at that edge: 1 up, -1 down
 
 
 @dataclass
@@ -53,6 +55,10 @@ def preceding_input(x: float, radix: float, fold_top: float = 0.9) -> float:
     if x >= 0.5:
         return (fold_top - x) / radix
     return (fold_top + radix / 2 - x) / radix
+
+
+def decided(x: float) -> int:
+    return int(x >= 0.5)
 
 
 def pulse(points: list, start: float, width: float):
@@ -90,10 +96,11 @@ def build(slots: list, radix: float) -> Schedule:
             level = new
 
         if kind not in ("start", "end"):
-            sample = start + TRACK_NS + GAP_NS + track - PROBE_NS
+            edge = start + TRACK_NS + GAP_NS + track
             following = starts[index + 1]
-            schedule.samples.append(Sample(x, kind, sample, following + TRACK_NS - PROBE_NS,
-                                           start, following))
+            change = decided(x) - decided(slots[index - 1][0])
+            schedule.samples.append(Sample(x, kind, edge - PROBE_NS, following + TRACK_NS - PROBE_NS,
+                                           start, following, edge, change))
     return schedule
 
 
