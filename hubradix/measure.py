@@ -313,9 +313,9 @@ def print_figures(figures: dict):
 # Settle bench
 # ===========================================================================
 
-SETTLE_KINDS   = ("init_up", "step_up", "final_up", "init_down", "step_down", "final_down")
-DECISION_KINDS = {"step_up": 1, "final_up": 1, "step_down": -1, "final_down": -1}
-DECISION_WINDOW_NS = 3.0
+SETTLE_KINDS       = ("init_up", "step_up", "final_up", "init_down", "step_down", "final_down")
+DECISION_KINDS     = {"step_up": 1, "final_up": 1, "step_down": -1, "final_down": -1}
+DECISION_WINDOW_NS = 3.0       # the settle deck looks for dout this long after the edge
 
 
 def settle_figures(text: str) -> dict:

@@ -1171,23 +1171,22 @@ def test_decision_against_the_latched_level_fails():
         settle_figures(settle_text(samples))
 
 
+def first_crossing(time, signal, level: float, rising: bool) -> float:
+    index = np.where(signal >= level if rising else signal <= level)[0][0]
+    return time[index - 1] + (level - signal[index - 1]) * (time[index] - time[index - 1]) / \
+        (signal[index] - signal[index - 1])
+
+
 def test_decision_time_against_the_waveform():
     # Second measurement of the tt case: phi1 and dout of the same run, written
-    # by wrdata around the largest decision and read by linear interpolation.
-    # A swapped edge, the other threshold or a factor of 2 each miss by more
-    # than 50 ps.
+    # by wrdata around its largest decision (a falling dout), read by linear
+    # interpolation. dout at 10 % instead of 90 % of its swing would read
+    # 1.525 ns, 122 ps off; a factor of 2 or the other phi edge is further.
     data = np.loadtxt(DOUT_CASE, comments="#")
     time, phi, dout = data[:, 0], data[:, 1], data[:, 3]
     vdd = 1.2
-    falling = np.where((phi[:-1] > vdd / 2) & (phi[1:] <= vdd / 2))[0][0]
-    edge = np.interp(vdd / 2, [phi[falling + 1], phi[falling]], [time[falling + 1], time[falling]])
-    before, after = dout[time < edge][-1], dout[-1]
-    target = before + 0.9 * (after - before)
-    moving = (dout - target) * np.sign(after - before) >= 0
-    index = np.where(moving & (time > edge))[0][0]
-    crossing = np.interp(target, sorted([dout[index - 1], dout[index]]),
-                         [time[index - 1], time[index]] if dout[index] > dout[index - 1]
-                         else [time[index], time[index - 1]])
+    edge = first_crossing(time, phi, vdd / 2, rising=False)
+    crossing = first_crossing(time, dout, 0.1 * vdd, rising=False)
     figure = settle_figures(SETTLE_CASE.read_text())["decision_ns"]
     assert (crossing - edge) * 1e9 == pytest.approx(figure, abs=0.005)
 

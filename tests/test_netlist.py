@@ -384,20 +384,21 @@ def test_settle_deck_samples_and_pairs(stage, sizing):
 
 
 def test_settle_deck_times_the_decision_at_each_sampling_edge(stage, sizing):
+    from hubradix.measure import DECISION_WINDOW_NS
     from hubradix.netlist.schedule import EDGE_NS, settle_schedule
 
     deck = settle_deck(sizing, stage)
     vdd = sizing["stage"]["vdd"]
     changing = [sample for sample in settle_schedule(bias_radix(sizing)).samples if sample.change]
     assert [sample.kind for sample in changing] == ["step_up", "step_down", "final_up", "final_down"]
+    phase = re.search(r"^vphi1 .*pwl\((.*)\)", deck, flags=re.MULTILINE).group(1).split()
+    points = [(float(phase[k][:-1]), phase[k + 1]) for k in range(0, len(phase), 2)]
     for index, sample in enumerate(changing):
         # phi1 of the stage under test starts to fall at the sample's edge
-        phase = re.search(r"^vphi1 .*pwl\((.*)\)", deck, flags=re.MULTILINE).group(1).split()
-        points = [(float(phase[k][:-1]), phase[k + 1]) for k in range(0, len(phase), 2)]
         assert (round(sample.edge_ns, 4), "{vdd}") in points
         assert (round(sample.edge_ns + EDGE_NS, 4), "0") in points
 
-        window = f"from={sample.edge_ns - 0.1:.4f}n to={sample.edge_ns + 3.0:.4f}n"
+        window = f"from={sample.edge_ns - 0.1:.4f}n to={sample.edge_ns + DECISION_WINDOW_NS:.4f}n"
         assert f"meas tran tp{index} when v(phi1)={0.5 * vdd} fall=1 {window}" in deck
         level, sense = (0.9 * vdd, "rise") if sample.change > 0 else (0.1 * vdd, "fall")
         assert f"meas tran td{index} when v(ddut)={level:.4g} {sense}=1 {window}" in deck

@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..measure import DECISION_WINDOW_NS
 from . import SizingError, render
 from .schedule import memory_schedule, settle_schedule, transfer_schedule
 
@@ -187,4 +188,4 @@ def settle_deck(sizing: dict, netlist_text: str, header: str = "", track_ns: flo
                   bias_radix=bias_radix(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
                   samples=schedule.samples, stop_ns=schedule.stop_ns, pairs=pairs,
-                  track_ns=track_ns)
+                  track_ns=track_ns, window_ns=DECISION_WINDOW_NS)

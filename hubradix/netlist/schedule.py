@@ -52,7 +52,7 @@ class Schedule:
 def preceding_input(x: float, radix: float, fold_top: float = 0.9) -> float:
     # Pick the decision half of the preceding stage so that its residue lands
     # on x, keeping its own input inside or just outside 0 to 1.
-    if x >= 0.5:
+    if decided(x):
         return (fold_top - x) / radix
     return (fold_top + radix / 2 - x) / radix
 
