@@ -9,7 +9,7 @@ VENV  := .venv
 PY    := $(VENV)/bin/python
 STAMP := $(VENV)/installed.stamp
 
-.PHONY: all netlists layout views signoff test clean
+.PHONY: all netlists layout views signoff costs test clean
 
 all: netlists layout signoff
 
@@ -42,6 +42,11 @@ views: netlists
 
 signoff: $(STAMP) netlists layout
 	signoff run signoff/stage.toml
+
+# cost table of the last signoff run (doc/cost.rst, generated) and the
+# ngspice user time of its spec and fault groups
+costs: $(STAMP)
+	$(PY) -m hubradix.cost
 
 test: $(STAMP)
 	$(PY) -m pytest -q tests

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT          = "ihp-sg13g2"
+PROJECT_ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_ROOT = "/opt/pdk"
 
 # A stage bench takes at most a few minutes of one core, so an hour means a
@@ -201,7 +202,10 @@ def run_ngspice(deck_text: str, folder: str | Path, *, seed: int = 1, kit: str =
     (folder / ".spiceinit").write_text(init_text.rstrip("\n") + "\nset num_threads=1\n")
 
     # simulation
-    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+    # ROOT is the project's folder, as signoff sets it for its runs (bench decks
+    # call benches/cpu.py through it).
+    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1",
+                       ROOT=str(PROJECT_ROOT))
     log_path = folder / "run.log"
     with log_path.open("w") as log:
         try:

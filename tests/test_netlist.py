@@ -404,6 +404,23 @@ def test_settle_deck_times_the_decision_at_each_sampling_edge(stage, sizing):
         assert f"meas tran td{index} when v(ddut)={level:.4g} {sense}=1 {window}" in deck
 
 
+@pytest.mark.parametrize("which", ["transfer", "memory", "settle"])
+def test_run_stops_when_the_last_held_output_is_read(sizing, which):
+    from hubradix.netlist.schedule import (EDGE_NS, PROBE_NS, TRACK_NS, memory_schedule, settle_schedule,
+                                           transfer_schedule)
+
+    schedule = {"transfer": transfer_schedule, "memory": memory_schedule,
+                "settle": settle_schedule}[which](bias_radix(sizing))
+    last = max(sample.held_ns for sample in schedule.samples)
+    # the load stage tracks the last held output to the end of the run
+    assert schedule.stop_ns == pytest.approx(last + PROBE_NS)
+    assert schedule.phase2[-1] == (pytest.approx(schedule.stop_ns - TRACK_NS + EDGE_NS), 1.0)
+    # the stage under test has no edge after the last sampling edge
+    assert max(time for time, _ in schedule.phase1) == pytest.approx(
+        max(sample.edge_ns for sample in schedule.samples) + EDGE_NS)
+    assert all(time <= schedule.stop_ns for time, _ in schedule.steps)
+
+
 # ===========================================================================
 # Renamed probe node (ngspice)
 # ===========================================================================

@@ -77,7 +77,11 @@ def build(slots: list, radix: float) -> Schedule:
     for x, kind, track in slots:
         starts.append(time)
         time += TRACK_NS + GAP_NS + track + GAP_NS
-    schedule.stop_ns = time
+
+    # The end slot is there only for the load stage to track the last held
+    # output, so the run stops when that track window closes, ahead of its
+    # edges.
+    schedule.stop_ns = starts[-1] + TRACK_NS
 
     schedule.phase1 = [(0.0, 0.0)]
     schedule.phase2 = []
@@ -85,6 +89,9 @@ def build(slots: list, radix: float) -> Schedule:
     schedule.steps = [(0.0, level)]
     for index, (x, kind, track) in enumerate(slots):
         start = starts[index]
+        if kind == "end":
+            schedule.phase2 += [(start, 0.0), (start + EDGE_NS, 1.0)]
+            continue
         pulse(schedule.phase2, start, TRACK_NS)
         pulse(schedule.phase1, start + TRACK_NS + GAP_NS, track)
 
