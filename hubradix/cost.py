@@ -248,11 +248,12 @@ def group_sums(runs: list) -> dict:
 
 def revision() -> str:
     # The table itself is left out of the check for local changes, as it is
-    # written after the run.
+    # written after the run, and so are files that git does not track.
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                               capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{TABLE.relative_to(ROOT)}"],
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  f":!{TABLE.relative_to(ROOT)}"],
                                  cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"

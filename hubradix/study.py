@@ -6,9 +6,10 @@
 # options, or with the element lines of the extracted cells in another
 # order (a second node order of the same extraction), and prints the bench's
 # figures with the CPU time of each run. Not part of the flow: the results
-# are read into 'Sign-off cost' in doc/cost_study.rst.
+# are reported in "hub-radix sign-off cost and simulator tolerances".
 #
-#   python -m hubradix.study BENCH CORNER NAME "OPTIONS" [--order SEED] [-j N]
+#   python -m hubradix.study BENCH:CORNER:NAME:OPTIONS[:ORDER[:NEIGHBOURS]] ... [-j N]
+#   python -m hubradix.study --report
 #
 # Each run has its own folder under build/study/ with the kit's .spiceinit
 # (one thread), PDK=ihp-sg13g2 and a fixed seed from the deck.
@@ -196,6 +197,8 @@ def compare(figures: dict, reference: dict, limits: dict) -> list:
 
 
 def report(results: Path = STUDY / "results.jsonl") -> int:
+    if not results.is_file():
+        raise StudyError(f"no study results at {results}")
     limits = row_limits()
     for line in results.read_text().splitlines():
         result = json.loads(line)
@@ -205,7 +208,8 @@ def report(results: Path = STUDY / "results.jsonl") -> int:
         rows = compare(result["figures"], reference, limits)
         verdict = "error: " + result["error"] if "error" in result else \
             "kept" if all(row[5] for row in rows) else "not kept"
-        print(f"{result['bench']:8s} {result['corner']:7s} {result['name']:6s} cpu {result.get('cpu_s', 0):6.0f} s "
+        shown = f"{result['cpu_s']:6.0f} s" if "cpu_s" in result else "unread"
+        print(f"{result['bench']:8s} {result['corner']:7s} {result['name']:7s} cpu {shown} "
               f"(reference {cpu:.0f} s) {verdict}")
         for name, value, new, change, tenth, kept in rows:
             shown = "missing" if new is None else f"{change:+.5g}"
@@ -214,8 +218,15 @@ def report(results: Path = STUDY / "results.jsonl") -> int:
 
 
 def main(argv: list) -> int:
+    global SOURCE
+    if argv[:1] == ["--source"] and len(argv) > 2:
+        SOURCE, argv = Path(argv[1]).resolve(), argv[2:]
     if argv == ["--report"]:
-        return report()
+        try:
+            return report()
+        except (OSError, StudyError, cost.CostError) as error:
+            print(f"study: {error}", file=sys.stderr)
+            return 1
     parser = argparse.ArgumentParser(prog="python -m hubradix.study")
     parser.add_argument("jobs", nargs="+", help="BENCH:CORNER:NAME:OPTIONS[:ORDER[:NEIGHBOURS]] per run")
     parser.add_argument("-j", type=int, default=1, help="runs at once")

@@ -404,6 +404,15 @@ def test_settle_deck_times_the_decision_at_each_sampling_edge(stage, sizing):
         assert f"meas tran td{index} when v(ddut)={level:.4g} {sense}=1 {window}" in deck
 
 
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+def test_deck_carries_the_tolerances_of_its_study(stage, sizing, bench):
+    from hubradix.netlist.benches import TOLERANCES
+
+    deck = settle_deck(sizing, stage) if bench == "settle" else LEVEL_DECKS[bench](sizing)
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert options == [f".option klu reltol=1e-4 method=gear rshunt=1e12 {TOLERANCES[bench]}"]
+
+
 @pytest.mark.parametrize("which", ["transfer", "memory", "settle"])
 def test_run_stops_when_the_last_held_output_is_read(sizing, which):
     from hubradix.netlist.schedule import (EDGE_NS, PROBE_NS, TRACK_NS, memory_schedule, settle_schedule,

@@ -76,3 +76,45 @@ def test_neighbours_on_schematic(which, changed):
 def test_neighbours_without_schematic_cell_fails():
     with pytest.raises(StudyError, match="not one .subckt"):
         study.with_neighbours(DECK, "both", SCHEMATIC.replace("cm_stage", "other"))
+
+
+# ===========================================================================
+# Comparison against the signoff run
+# ===========================================================================
+
+def test_limits_of_the_stage_rows():
+    limits = study.row_limits()
+    assert limits["gain"] == (1.45, 1.75) and limits["error_pct"] == (None, 0.2)
+    assert limits["sat_margin_mv"] == (0, None)
+    # stretch and Monte Carlo rows are left out
+    assert "area_um2" not in limits and "dnl_lsb" not in limits
+
+
+@pytest.mark.parametrize("value, expected", [(1.50, 0.05), (1.70, 0.05), (1.46, 0.01), (1.74, 0.01), (1.80, -0.05)])
+def test_margin_to_the_nearer_limit(value, expected):
+    # the nearer limit is taken from either side, and a value outside is negative
+    assert study.margin(value, 1.45, 1.75) == pytest.approx(expected)
+
+
+def test_margin_without_limit_fails():
+    with pytest.raises(StudyError, match="without a limit"):
+        study.margin(1.0, None, None)
+
+
+def test_change_against_a_tenth_of_the_margin():
+    limits = {"error_pct": (None, 0.2), "decision_ns": (None, None)}
+    reference = {"error_pct": 0.1, "stress_v": 1.6}
+    # margin 0.1, so a tenth is 0.01: just inside and just past, both signs
+    kept = {row[0]: row[5] for row in study.compare({"error_pct": 0.1099}, reference, limits)}
+    assert kept == {"error_pct": True}
+    assert not study.compare({"error_pct": 0.1101}, reference, limits)[0][5]
+    assert not study.compare({"error_pct": 0.0899}, reference, limits)[0][5]
+    # a figure without a row is not compared, a missing one is not kept
+    rows = study.compare({}, reference, limits)
+    assert [(row[0], row[2], row[5]) for row in rows] == [("error_pct", None, False)]
+
+
+def test_garbled_figure_line_fails():
+    assert study.read_figures("gain = 1.5\nnonlin_pct = 0.2\n") == {"gain": 1.5, "nonlin_pct": 0.2}
+    with pytest.raises(StudyError, match="unreadable figure line"):
+        study.read_figures("gain = 1.5x\n")

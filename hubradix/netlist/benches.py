@@ -150,8 +150,16 @@ def replicas(sizing: dict) -> list:
     return found
 
 
+# time-step tolerances per bench, from the tolerance study; with ngspice's
+# default chgtol the held output moved with the node order of the extraction
+TOLERANCES = {"transfer": "trtol=7 chgtol=1e-15",
+              "memory":   "trtol=7 chgtol=1e-15",
+              "settle":   "trtol=7 chgtol=1e-15"}
+
+
 def levels_deck(sizing: dict, schedule, name: str, header: str) -> str:
     return render("transfer.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
+                  tolerances=TOLERANCES[name],
                   bias_radix=bias_radix(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
                   levels=schedule.samples, stop_ns=schedule.stop_ns, saturation=replicas(sizing))
@@ -185,6 +193,7 @@ def settle_deck(sizing: dict, netlist_text: str, header: str = "", track_ns: flo
     schedule = settle_schedule(bias_radix(sizing), track_ns)
     pairs = sorted({(a, b, kind) for _, a, b, kind in stress_pairs(netlist_text)})
     return render("settle.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
+                  tolerances=TOLERANCES["settle"],
                   bias_radix=bias_radix(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
                   samples=schedule.samples, stop_ns=schedule.stop_ns, pairs=pairs,

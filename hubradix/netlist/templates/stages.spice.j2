@@ -8,14 +8,10 @@
 .param vdd = {{ stage.vdd }}
 * The held gates float in hold, so a 1 TOhm shunt on every node lets the
 * operating point converge. It is far below any leakage that matters in 8 ns.
-* reltol stays at 1e-4: at 3e-4 g1 at one input level scattered by 0.2 mV
-* from sample to sample, as much as the settling row resolves. trtol=1
-* (default 7) holds the time step to the truncation error: with the default,
-* two extractions of the same layout that differ only in their node order
-* gave a settling error of 0.038 and 0.137 % at tt; with trtol=1 they gave
-* 0.015 and 0.013 %. The extracted transfer run at ff 85 C took 1.5 times
-* as long.
-.option klu reltol=1e-4 method=gear rshunt=1e12 trtol=1
+* The tolerances come from the bench's study in "hub-radix sign-off cost and
+* simulator tolerances": chgtol below its default of 1e-14 C sets the time
+* step where the switch opens, because the held gate carries only about 60 fC.
+.option klu reltol=1e-4 method=gear rshunt=1e12 {{ tolerances }}
 
 * ===========================================================================
 * Supplies and clocks

@@ -53,7 +53,9 @@ Every ngspice run that the project starts is stopped after an hour and every KLa
 
 Besides the rows of the specification, `signoff/stage.toml` holds own rows of the stage: the memory of the held output, the MM and MD drain match (at most 10 mV), the saturation margin VDS - VDSAT of every signal-path device from the model's `vdss` (at least 0 mV, read through bench replicas because the extracted devices are renumbered) and the device stress. The transfer bench reports the gain, nonlinearity and supply whenever its levels were measured, and voids a run only when the run itself is broken (a missing node, data line or marker, a bias line that moved, the switch not on at the end of track).
 
-CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test` and the whole `signoff run`, and fails when any of them fails. It prints `signoff/pending` and the wall time at the end, also after a failure.
+Every bench deck records its own cost at the end of its run: ngspice's counters in `rusage.txt` and the CPU time of the ngspice process in its log. `make costs` reads the bench run folders of the last `signoff run` (the spec group and the planted faults), writes the generated cost table `doc/cost.rst` and prints the ngspice user time of the spec and fault groups. The tolerance study behind the simulator options of the benches is reported in "hub-radix sign-off cost and simulator tolerances". Its runs are made with `python -m hubradix.study`, which is not part of the flow.
+
+CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test`, the whole `signoff run` and `make costs`, and fails when any of them fails. It prints `signoff/pending` and the wall time at the end, also after a failure.
 
 ## 5 Repository
 
@@ -67,7 +69,7 @@ The repository is organised as shown below.
 | `benches/` | post scripts of the sign-off testbenches, whose decks are rendered into `build/benches/` |
 | `signoff/` | sign-off configuration, copied limits files and `pending` |
 | `tests/` | pytest suite, with own inputs in `cases/`, files from elsewhere in `fixtures/` and deliberate-bug patches in `faults/` |
-| `doc/` | design review and the hand-sizing report |
+| `doc/` | design review, the hand-sizing report, the sign-off cost study and the generated cost table |
 | `build/` | generated output (GDS, run folders, sign-off reports), never committed |
 
 ## 6 Flow
