@@ -543,8 +543,11 @@ The least margins are those of MMP (tt, ff 0 C, sf, fs), MRC (ss 85 C),
 MF (ss 0 C) and MMP and MCD (ff 85 C). The supply current rose by 1 to
 6 uA with the retuned cascode replicas (ff 85 C 0.591 mA, 9 uA from the
 row's limit). The settling error rose at every corner but ff 85 C and
-ss 0 C, to at most 0.085 % at fs, below half its limit; the cause was not
-studied. The gain fell by 0.01 to 0.02 and lies 0.022 to 0.036 below the
+ss 0 C, to at most 0.085 % at fs, below half its limit. The tolerance study
+of "hub-radix sign-off cost and simulator tolerances" (section 3.2) later
+found the cause in the simulator: at trtol=1 with the default chgtol the
+figure moves with the node order of the extraction (0.085 and 0.053 % at
+fs), and with chgtol = 1e-15 both orders give 0.033 % there. The gain fell by 0.01 to 0.02 and lies 0.022 to 0.036 below the
 internal window of 1.60 to 1.70 (design review, row R6), which this repair
 did not address.
 

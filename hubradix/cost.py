@@ -24,10 +24,7 @@ CPU_LINE = re.compile(r"^ngspice cpu: user (\d+(?:\.\d*)?) s system (\d+(?:\.\d*
 COUNTERS = {"equations": "Circuit Equations",
             "timepoints": "Accepted timepoints",
             "rejected": "Rejected timepoints",
-            "iterations": "Transient iterations",
-            "factor_s": "Transient factor time",
-            "load_s": "Transient load time",
-            "analysis_s": "Transient analysis time"}
+            "iterations": "Transient iterations"}
 
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -64,7 +61,7 @@ def read_rusage(text: str, where: str = "rusage.txt") -> dict:
             values[key] = float(matches[0])
         except ValueError:
             raise CostError(f"{where}: '{name}' is not a number: {matches[0]}") from None
-    for key in ("equations", "timepoints", "rejected", "iterations"):
+    for key in COUNTERS:
         if values[key] < 0 or values[key] != int(values[key]):
             raise CostError(f"{where}: '{COUNTERS[key]}' is not a count: {values[key]}")
         values[key] = int(values[key])
@@ -194,7 +191,6 @@ class Run:
     timepoints: int
     rejected: int
     iterations: int
-    factor_share: float
     user_s: float
     system_s: float
 
@@ -207,11 +203,10 @@ def read_run(folder: Path, group: str, bench: str, corner: str) -> Run:
     user, system = read_cpu((folder / "run.log").read_text(errors="replace"), str(folder / "run.log"))
     counters = read_rusage((folder / "rusage.txt").read_text(errors="replace"), str(folder / "rusage.txt"))
     devices = count_devices(folder / "run.sp")
-    share = counters["factor_s"] / counters["analysis_s"] if counters["analysis_s"] > 0 else 0.0
     return Run(group, bench, corner,
                sum(devices[model] for model in TRANSISTORS), devices["r"],
                devices["c"] + devices["cap_cmim"], counters["equations"], counters["timepoints"],
-               counters["rejected"], counters["iterations"], share, user, system)
+               counters["rejected"], counters["iterations"], user, system)
 
 
 def find_runs(base: Path = RUNS) -> list:
@@ -296,9 +291,9 @@ def render(runs: list, source: str) -> str:
             raise CostError(f"bench {bench}: {len(tt)} runs at tt in the spec group, expected one")
         run = tt[0]
         rows.append([bench, run.transistors, run.resistors, run.capacitors, run.equations, run.timepoints,
-                     run.rejected, run.iterations, f"{100 * run.factor_share:.0f}", f"{run.user_s:.0f}"])
+                     run.rejected, run.iterations, f"{run.user_s:.0f}"])
     lines += rst_table(["bench", "transistors", "resistors", "capacitors", "equations", "time points",
-                        "rejected", "iterations", "factor %", "CPU s"], rows)
+                        "rejected", "iterations", "CPU s"], rows)
     lines += ["", *heading("CPU seconds at every corner", "-"), ""]
     rows = []
     for bench in benches:

@@ -88,7 +88,6 @@ def test_cpu_line_garbled_fails(line):
 def test_rusage_case_read():
     values = cost.read_rusage(RUSAGE_CASE.read_text())
     assert values["timepoints"] > 1000 and values["iterations"] > values["timepoints"]
-    assert 0 < values["factor_s"] < values["analysis_s"]
 
 
 @pytest.mark.parametrize("name", list(cost.COUNTERS.values()))
@@ -240,3 +239,8 @@ def test_cost_lines_against_a_second_reading(tmp_path):
     values = cost.read_rusage((tmp_path / "run" / "rusage.txt").read_text())
     rows = int(log.split("No. of Data Rows :")[1].split()[0])
     assert values["timepoints"] == rows
+    # by hand: nodes in and n0 to n40, the branch of v1 and the ground row
+    # that ngspice counts too; a linear circuit takes two Newton iterations a
+    # time point, the second to confirm
+    assert values["equations"] == 44
+    assert values["iterations"] == pytest.approx(2 * (values["timepoints"] + values["rejected"]), rel=0.01)

@@ -405,6 +405,43 @@ def test_settle_deck_times_the_decision_at_each_sampling_edge(stage, sizing):
 
 
 @pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+def test_deck_saves_every_vector_that_its_control_block_reads(stage, sizing, bench):
+    deck = settle_deck(sizing, stage) if bench == "settle" else LEVEL_DECKS[bench](sizing)
+    head, control = deck.split("\n.control\n")
+    assert ".save all" not in deck
+    block = head.split("\n.save ")[1].split("\n\n")[0].splitlines()
+    saved = {vector for line in block for vector in line.removeprefix("+").split()}
+    read = set(re.findall(r"(?<![\w@])(?:[vi]\([^()]*\)|@[\w.]+\[\w+\])", control))
+    assert read and saved == read
+    # probes of the bench, read by hand from the templates
+    assert {"v(xdut.g2)", "i(vmout)", "v(ddut)"} <= saved
+    if bench != "settle":
+        assert "@n.xsatMD.nsg13_lv_nmos[vdss]" in saved and "i(vdut)" in saved
+
+
+def test_saves_found_inside_expressions():
+    from hubradix.netlist.benches import with_saves
+
+    deck = ("* title\nv1 a 0 1\n.control\nrun\nlet pair = vecmax(abs(v(xdut.a) - v(b)))\n"
+            "meas tran x avg i(vdd) from=1n to=2n\nprint @m.x1.m1[vdss]\n.endc\n.end\n")
+    saved = with_saves(deck)
+    assert ".save @m.x1.m1[vdss] i(vdd) v(b) v(xdut.a)\n" in saved
+    assert saved.index(".save") < saved.index(".control")
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("* title\nv1 a 0 1\n.end\n", "not exactly one .control"),
+    ("* title\n.save all\n.control\nprint v(a)\n.endc\n", "already has a .save"),
+    ("* title\n.control\nrun\n.endc\n", "reads no vector"),
+])
+def test_saves_of_a_garbled_deck_fail(deck, message):
+    from hubradix.netlist.benches import with_saves
+
+    with pytest.raises(SizingError, match=message):
+        with_saves(deck)
+
+
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
 def test_deck_carries_the_tolerances_of_its_study(stage, sizing, bench):
     from hubradix.netlist.benches import TOLERANCES
 
@@ -536,12 +573,13 @@ def test_replica_reads_the_vdsat_of_its_device(tmp_path):
     # Second simulation: the replica copies VGS, VDS and VSB of a device at
     # a raised source, and its vdss must equal the device's own.
     from hubradix.kit import mos_library
-    from hubradix.netlist.benches import Replica
+    from hubradix.netlist.benches import Replica, with_saves
 
     replicas = render("saturation.spice.j2", read_sizing(), saturation=[
         Replica("N", "nmos", "d", "g", "s", "0", 2.0, 0.13, "sample"),
         Replica("P", "pmos", "pd", "pg", "ps", "vdd", 8.0, 0.5, "sample")])
-    figures = run_ngspice(REPLICA_DECK.format(library=mos_library("tt"), replicas=replicas),
+    # saved as the benches save them
+    figures = run_ngspice(with_saves(REPLICA_DECK.format(library=mos_library("tt"), replicas=replicas)),
                           tmp_path / "replica")
 
     assert figures["vn"] == pytest.approx(0.15, abs=1e-6)

@@ -157,12 +157,36 @@ TOLERANCES = {"transfer": "trtol=7 chgtol=1e-15",
               "settle":   "trtol=7 chgtol=1e-15"}
 
 
+# ===========================================================================
+# Saved vectors
+# ===========================================================================
+
+VECTOR = re.compile(r"(?<![\w@])(?:[vi]\([^()]*\)|@[\w.]+\[\w+\])")
+
+
+def with_saves(deck: str) -> str:
+    """The deck with a .save of exactly the vectors that its control block
+    reads, ahead of the block; ngspice would otherwise keep every node of the
+    three extracted stages at every time point."""
+    if deck.count("\n.control\n") != 1:
+        raise SizingError("the deck has not exactly one .control block")
+    head, control = deck.split("\n.control\n")
+    if re.search(r"^\.save\b", head, flags=re.MULTILINE | re.IGNORECASE):
+        raise SizingError("the deck already has a .save line")
+    vectors = sorted(set(VECTOR.findall(control)))
+    if not vectors:
+        raise SizingError("the control block reads no vector")
+    lines = [" ".join(vectors[index:index + 6]) for index in range(0, len(vectors), 6)]
+    saves = "\n".join([".save " + lines[0]] + ["+ " + line for line in lines[1:]])
+    return f"{head}\n* vectors that the control block reads\n{saves}\n\n.control\n{control}"
+
+
 def levels_deck(sizing: dict, schedule, name: str, header: str) -> str:
-    return render("transfer.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
+    return with_saves(render("transfer.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
                   tolerances=TOLERANCES[name],
                   bias_radix=bias_radix(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
-                  levels=schedule.samples, stop_ns=schedule.stop_ns, saturation=replicas(sizing))
+                  levels=schedule.samples, stop_ns=schedule.stop_ns, saturation=replicas(sizing)))
 
 
 def bias_radix(sizing: dict) -> float:
@@ -192,9 +216,9 @@ def settle_deck(sizing: dict, netlist_text: str, header: str = "", track_ns: flo
                 name: str = "settle") -> str:
     schedule = settle_schedule(bias_radix(sizing), track_ns)
     pairs = sorted({(a, b, kind) for _, a, b, kind in stress_pairs(netlist_text)})
-    return render("settle.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
+    return with_saves(render("settle.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
                   tolerances=TOLERANCES["settle"],
                   bias_radix=bias_radix(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
                   samples=schedule.samples, stop_ns=schedule.stop_ns, pairs=pairs,
-                  track_ns=track_ns, window_ns=DECISION_WINDOW_NS)
+                  track_ns=track_ns, window_ns=DECISION_WINDOW_NS))

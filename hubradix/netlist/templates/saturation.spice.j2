@@ -13,7 +13,3 @@ esat{{ device.name }}g  sat{{ device.name }}g  0  {{ device.gate }}  {{ device.s
 esat{{ device.name }}b  sat{{ device.name }}b  0  {{ device.bulk }}  {{ device.source }}  1
 xsat{{ device.name }}  sat{{ device.name }}d  sat{{ device.name }}g  0  sat{{ device.name }}b  sg13_lv_{{ device.kind }} w={{ device.w | um }} l={{ device.l | um }} ng=1 m=1
 {%- endfor %}
-.save all
-{%- for device in saturation %}
-+ @n.xsat{{ device.name }}.nsg13_lv_{{ device.kind }}[vdss]
-{%- endfor %}
