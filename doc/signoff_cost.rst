@@ -1,0 +1,289 @@
+..  ---------------------------------------------------------------------------
+..  signoff_cost.rst   sign-off cost and simulator tolerances of the benches
+..  ---------------------------------------------------------------------------
+
+==================================================
+hub-radix sign-off cost and simulator tolerances
+==================================================
+
+1  Design
+=========
+
+The sign-off of the stage simulates three benches (transfer, memory and
+settle) at the seven corners of the specification on the RC-extracted
+netlist, and the planted faults simulate the row they must fail at every
+corner again. Every bench deck holds three extracted stages (the preceding
+stage, the stage under test and the load stage), so one run costs about three
+stages times the periods of its schedule. Each run records its own cost:
+ngspice's counters (`rusage all`) in the run folder and the user time of the
+ngspice process, read from /proc by a one-line script at the end of the run,
+in the log. ngspice's own timers read the wall clock, so they are not used.
+`make costs` turns the run folders of the last `signoff run` into the
+generated table "Cost of the sign-off benches" and prints the sum of the user
+times of the spec and fault groups, which CI shows.
+
+The runs of the sign-off are listed in the table below.
+
+========================  ==========================  ============
+group                     bench runs                  row simulated
+========================  ==========================  ============
+spec                      transfer, memory, settle    every row
+fault mirror_wide         transfer                    gain
+fault mirror_narrow       transfer                    gain
+fault switch_narrow       settle                      settling
+fault diode_short         none                        lvs
+========================  ==========================  ============
+
+2  Where the time goes
+======================
+
+The run of revision 9c38d69 with the cost lines added (2026-12-21, 8 cores
+shared with the first runs of the study below) used 238.9 CPU-minutes of
+ngspice: 121.4 in the spec group and 117.5 in the faults, and 51.8 minutes of
+wall time for the whole `signoff run`. At tt the runs cost as below.
+
+========  ===========  =========  ===========  ========  ==========  =====
+bench     transistors  equations  time points  rejected  iterations  CPU s
+========  ===========  =========  ===========  ========  ==========  =====
+transfer  573          3606       7411         2435      33288       422
+memory    573          3606       7488         2424      33633       473
+settle    563          3516       4885         1452      20908       255
+========  ===========  =========  ===========  ========  ==========  =====
+
+Each extracted stage holds 187 transistors, 1712 resistors and 1525
+capacitors. Of the transistors, 96 are fingers of the cascodes and of the fold
+and reference sources (48 NMOS cascode fingers of 4 um, 20 PMOS cascode
+fingers and 28 source fingers of 8 um). By ngspice's own timers, the
+transfer run at ff 85 C spent 57 % of its time in device load and 35 % in
+matrix factoring, at 3.35 iterations per time point tried. The time points cluster at the clock edges: in a tt transfer
+run, the first 0.25 ns after each of the four edges of a slot took 750 to
+950 of the 7411 points and the quiet parts of a window ran at the 100 ps step
+limit. The cost of a run therefore follows the device instances and the
+number of clock edges, and hardly the length of a quiet window.
+
+3  Tolerance study
+==================
+
+3.1  Method
+-----------
+
+The decks and extracted cells of the run of section 2 were run again by
+`python -m hubradix.study`, each with one option changed, at tt and at the
+worst corner of each bench (ss 85 C for the nonlinearity and the memory, ff
+85 C for the saturation margin and the supply, fs for the settling). For the
+node order, the element lines of the extracted cell were shuffled with a
+fixed seed ("o1" below), which numbers the nodes in another order as a
+second extraction of the same layout would. A setting is kept only where
+every figure with a row moves by less than a tenth of its margin to the limit
+against the tightest setting, and where both node orders agree within that
+too. The option sets are named in the table below. All of them keep
+reltol = 1e-4, method = gear and rshunt = 1e12.
+
+=======  ====================================  ==========================
+name     options                               note
+=======  ====================================  ==========================
+t1       trtol = 1                             the benches until now
+t3       trtol = 3
+t7       trtol = 7                             ngspice's default
+c15t7    trtol = 7, chgtol = 1e-15
+c16t7    trtol = 7, chgtol = 1e-16
+c16t1    trtol = 1, chgtol = 1e-16             the tightest
+=======  ====================================  ==========================
+
+ngspice's default chgtol is 1e-14 C, and the truncation-error check of a
+node takes the larger of chgtol and reltol times its charge. The held gate
+`g2` carries about 60 fC, so at the default its time step is set by a
+charge error of 10 fC (0.1 V on its 100 fF), not by reltol. The held
+output current, which the settling and memory rows read, is made in the
+few steps where the switch opens, so its error follows that tolerance.
+
+3.2  Settle bench
+-----------------
+
+The settling error at fs (limit 0.2 %) with both node orders is given below
+(study runs of 2026-12-21).
+
+=======  =============  =============  ==========  =====
+setting  order 0 (%)    order 1 (%)    iterations  CPU s
+=======  =============  =============  ==========  =====
+t1       0.0848         0.0532         20992       250
+t3       0.1610         0.0424         15547       233
+t7       0.0485         0.0277         12531       167
+c15t7    0.0325         0.0325         21712       269
+c16t7    0.0374         0.0374         31215       444
+c16t1    0.0384         0.0364         51662       610
+=======  =============  =============  ==========  =====
+
+With the default chgtol the figure scatters over a factor of 1.6 to 3.8
+between node orders at every trtol, so the bench's setting until now (t1)
+fails the node-order rule at fs: its figure moved by 0.032 %, where a tenth
+of the margin is 0.012 %. With chgtol at 1e-15 or below, both orders agree
+within 0.002 %, and c15t7 lies 0.006 % from the tightest setting (a tenth of
+the margin is 0.016 %) at the cost of t1. At tt, c15t7 gave 0.0366 %,
+c16t7 0.0396 and 0.0386 % in the two orders and t1 0.0327 and 0.0396 %.
+A fresh extraction of the same layout, made by the sign-off run of section
+4, names the pieces of the `iin` net in another order. With it, c15t7 gave
+0.0228 % at tt and c16t7 0.0366 %, so c15t7 still scatters by up to
+0.014 % there, inside a tenth of the margin (0.016 %) but not by much. The
+stress figure moved by at most 0.008 V in every run (a tenth of its
+distance to the limit is 0.028 V), and the decision time by at most
+0.015 ns. The settle bench now runs at c15t7.
+
+3.3  Transfer bench
+-------------------
+
+The nonlinearity at ss 85 C (limit 0.4 % of I_FS) is the transfer figure
+nearest its limit. It is given below with the gain and the supply current,
+whose figures moved by less than a tenth of their margins in every run.
+
+=======  =============  =============  ==========  =====
+setting  order 0 (%)    order 1 (%)    iterations  CPU s
+=======  =============  =============  ==========  =====
+t1       0.3365         0.3464         29982       371
+t3       0.3275                        21902       314
+t7       0.3631                        17142       240
+c15t7    0.3398         0.3370         31176       386
+c16t7    0.3504         0.3486         46428       647
+c16t1    0.3572         0.3567         78091       769
+=======  =============  =============  ==========  =====
+
+The nonlinearity rises as the tolerance tightens, and only chgtol = 1e-16
+with trtol = 1 holds both node orders within 0.0005 %. Against that
+setting, t1 reads 0.020 % low and c15t7 0.017 % low, where a tenth of the
+margin is 0.004 %. c16t1 costs 2.1 to 2.4 times t1, and c16t7 1.7 times.
+Scaled from the CI run of 9c38d69 (239 CPU-minutes in 47 minutes), the
+transfer runs (21 of the 42) at c16t1 would take CI to about 66 minutes,
+past its limit of 60, and at c16t7 to about 57 minutes, above the
+architecture's 50. The transfer bench runs at c15t7, whose node orders agree within
+0.003 % at the cost of t1, and its nonlinearity at ss 85 C is read about
+0.02 % of I_FS low. This is a listed miss of the study: no affordable
+setting meets its rule for this figure. The row holds at the tightest
+setting (0.357 % against 0.4 %).
+
+At tt, c16t1 read 0.2365 % and c15t7 0.2256 %, within a tenth of the
+margin there (0.016 %), and t1 0.2332 %. At ff 85 C, where the supply
+current and the saturation margin are nearest their limits, c15t7 moved the
+nonlinearity by 0.004 %, the supply current by 0.02 uA and the saturation
+margin by 0.01 mV against t1.
+
+3.4  Memory bench
+-----------------
+
+The memory figure at ss 85 C (limit 0.5 LSB) is given below.
+
+=======  =============  =============  =====
+setting  order 0 (LSB)  order 1 (LSB)  CPU s
+=======  =============  =============  =====
+t1       0.312                         355
+t3       0.367                         272
+t7       0.334                         216
+c15t7    0.328          0.318          405 to 433
+c16t7    0.337          0.335          653 to 655
+=======  =============  =============  =====
+
+The tightest memory runs (c16t7) read 0.337 and 0.335 LSB. c15t7 lies
+0.008 to 0.019 LSB below them, at the edge of a tenth of the margin
+(0.016 LSB), and t1 0.024 LSB below. The memory bench runs at c15t7 with
+the other two benches. At ff 85 C, where the saturation margin at the ends of
+the range is least (3.9 mV), c15t7 moved it by 0.06 mV and the memory figure
+by 0.017 LSB. At tt, c15t7 read 0.149 LSB and t1 0.152 LSB.
+
+3.5  Schematic neighbours
+-------------------------
+
+A deck whose preceding and load stages were the schematic netlist, with the
+stage under test still extracted, took 140 to 175 s at trtol 7 (against 240 to
+280 s with three extracted stages). Against t1 it moved the nonlinearity by
+-0.079 % at ss 85 C and +0.042 % at ff 85 C, and the supply current at tt by
+4.9 uA
+(a tenth of the margin is 1.1 uA). Two of three memory runs lost their
+decisions (the alternating level 0.3 decided 1). With only the load stage on
+the schematic, the settling error at tt moved from 0.033 to 0.076 %. The
+wiring of the neighbouring stages is part of the figures, so the benches
+keep three extracted stages.
+
+3.6  Start of the run
+---------------------
+
+The supply figure is the largest average supply current over the periods
+of the fit levels. With the extraction of the run of section 2, the first
+level drew 0.5813 mA at tt and the largest was 0.5890 mA (level 8). With the
+fresh extraction of section 4, the first level drew 0.5900 mA with the same
+output current, while every other level moved by less than 0.2 uA. The
+first period therefore still carries a start-up current whose size depends
+on the node order, by 8.7 uA at tt, which is as large as the supply row's
+margin at ff 85 C (9 uA). At ff 85 C the first level is not the largest in
+either run, so the row's figure did not move. A second start slot, which
+would keep the first fit level out of the start-up, was not tried; it is a
+listed miss of this study.
+
+4  Cuts
+=======
+
+The cost of the present benches was cut where a study allowed it, and the
+other levers of the plan were measured and left, as listed below.
+
+- The end slot of every schedule is there only for the load stage to track
+  the last held output. The run now stops when that window closes, ahead of
+  three of the slot's four clock edges. On the same extraction at c15t7 the
+  tt transfer run took 32962 iterations in place of 34373 (4.1 % fewer) and
+  printed the same figures to the last digit, as did the tt settle run.
+- Looser options (t3, t7) would save 25 to 45 % of a run, but every one
+  moved a row figure by more than a tenth of its margin, and the figures
+  need tighter steps, not looser ones (section 3). All three benches run at
+  trtol = 7 with chgtol = 1e-15, which costs 0 to 15 % more than t1 and
+  removes the node-order scatter of the settling and nonlinearity figures.
+- One deck for two benches: the transfer and memory benches share the
+  circuit but not the schedule, and merging them would lengthen the deck that
+  the two gain faults simulate at every corner. No two benches share both.
+- Fewer device instances: the preceding and load stages cannot be replaced
+  by the schematic (section 3.5). The tt transfer deck with three schematic
+  stages took 141 s with the fingers merged as in the schematic (87
+  instances a stage) and 293 s with every finger its own instance (187, as
+  after extraction), at the same 40700 iterations (two one-off runs at
+  c15t7, 2026-12-21). The cost of a run therefore grows in proportion to the
+  instances, and the 96 cascode and source fingers of a stage could be drawn
+  as fewer, wider fingers at the cost of a taller device row. Halving them
+  would save about a seventh of an extracted run. That changes the layout and
+  every extracted figure, so it belongs with the leaner stage of the noise
+  study and was not done here.
+
+No limit, corner, level of the gain fit, fault or row was dropped.
+
+5  Budget
+=========
+
+The budget of the architecture for the items still to come is set against
+the measured cost below, from the `signoff run` of revision d280fa0
+(2026-12-21, run on 6 of the 8 cores beside a pinned CI run), whose cost
+table is the committed "Cost of the sign-off benches". The later commit that
+saves only the vectors read by the control blocks leaves the iterations
+unchanged and took 1 % less CPU in a paired tt transfer run. CPU-minutes
+are ngspice user time, and 8 cores give 8 CPU-minutes per minute of wall
+time.
+
+==========================================  ====================  =====================
+item                                        measured              budget
+==========================================  ====================  =====================
+spec group, 21 runs                         129.8 CPU-min         with the noise and
+                                                                  settle200 benches, 80
+                                                                  CPU-min (10 min)
+faults, 21 runs                             101.9 CPU-min         64 CPU-min (8 min)
+spec and faults together, today             231.7 CPU-min         90 CPU-min
+noise bench, 7 runs                         not built             its cost when built
+settle200 bench, 7 runs                     not built             about 0.7 of settle
+chain Monte Carlo at tt, per sample         696 s (a probe of 12  180 s (40 samples in
+                                            stages, trtol 7)      15 min on 8 cores)
+whole CI on 8 cores                         47.2 min (9c38d69)    50 min
+==========================================  ====================  =====================
+
+The CI figure is the clean-clone run of 9c38d69 on 2026-12-20, before this
+study. The spec and fault groups are about 2.6 times the 90 CPU-minutes
+that leave room for the noise and settle200 benches, and the study closes
+the lever of looser options. A run costs device instances times
+iterations, and the iterations follow the clock edges, so what is left is
+fewer instances per stage (the 96 cascode and source fingers, and the
+leaner stage of the noise study). The chain Monte Carlo simulates twelve
+stages instead of three, so at the present cost per stage and iteration it
+cannot meet 180 s a sample at chgtol = 1e-15. Its levers are the same, and
+it must be planned against the cost table of the last run.
