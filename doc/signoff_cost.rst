@@ -213,9 +213,16 @@ output current, while every other level moved by less than 0.2 uA. The
 first period therefore still carries a start-up current whose size depends
 on the node order, by 8.7 uA at tt, which is as large as the supply row's
 margin at ff 85 C (9 uA). At ff 85 C the first level is not the largest in
-either run, so the row's figure did not move. A second start slot, which
-would keep the first fit level out of the start-up, was not tried; it is a
-listed miss of this study.
+either run, so the row's figure did not move.
+
+A second start slot keeps the first fit level out of the start-up. The tt
+transfer deck with two start slots was run at c15t7 on both extractions
+(two one-off runs, 2026-12-21). The first level drew 0.58096 mA in both,
+the supply figures agreed within 9 nA (0.589021 and 0.589012 mA) and the
+nonlinearity within 0.0001 % (0.2242 %), where one start slot gave 0.2256
+and 0.2276 %. Every schedule now starts with two slots, at about 5 % more
+iterations, which takes back the saving of the shorter end slot (section
+4). The cost table of section 5 was made before this change.
 
 4  Cuts
 =======
@@ -228,6 +235,7 @@ other levers of the plan were measured and left, as listed below.
   three of the slot's four clock edges. On the same extraction at c15t7 the
   tt transfer run took 32962 iterations in place of 34373 (4.1 % fewer) and
   printed the same figures to the last digit, as did the tt settle run.
+  The second start slot of section 3.6 adds one period back.
 - Looser options (t3, t7) would save 25 to 45 % of a run, but every one
   moved a row figure by more than a tenth of its margin, and the figures
   need tighter steps, not looser ones (section 3). All three benches run at

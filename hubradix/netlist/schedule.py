@@ -7,13 +7,16 @@ from dataclasses import dataclass, field
 # ===========================================================================
 # Timing
 # ===========================================================================
+# Two start slots: the first period after the operating point still draws a
+# start-up current that depends on the node order of the extraction (8.7 uA
+# of supply at tt), so the first measured level waits one more period.
 
 PERIOD_NS  = 8.0
 TRACK_NS   = 3.5
 GAP_NS     = 0.5
 EDGE_NS    = 0.05
 FINAL_NS   = 20.0
-START_SLOTS = 1
+START_SLOTS = 2
 END_SLOTS   = 1
 ALTERNATIONS = 2
 PROBE_NS   = 0.05
