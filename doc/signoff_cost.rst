@@ -16,7 +16,7 @@ corner again. Every bench deck holds three extracted stages (the preceding
 stage, the stage under test and the load stage), so one run costs about three
 stages times the periods of its schedule. Each run records its own cost:
 ngspice's counters (`rusage all`) in the run folder and the user time of the
-ngspice process, read from /proc by a one-line script at the end of the run,
+ngspice process, read from /proc by a short script at the end of the run,
 in the log. ngspice's own timers read the wall clock, so they are not used.
 `make costs` turns the run folders of the last `signoff run` into the
 generated table "Cost of the sign-off benches" and prints the sum of the user
@@ -195,9 +195,9 @@ A deck whose preceding and load stages were the schematic netlist, with the
 stage under test still extracted, took 140 to 175 s at trtol 7 (against 240 to
 280 s with three extracted stages). Against t1 it moved the nonlinearity by
 -0.079 % at ss 85 C and +0.042 % at ff 85 C, and the supply current at tt by
-4.9 uA
-(a tenth of the margin is 1.1 uA). Two of three memory runs lost their
-decisions (the alternating level 0.3 decided 1). With only the load stage on
+4.9 uA (a tenth of the margin is 1.1 uA). Two of three memory runs were
+void, because the alternating level 0.3 decided 1 and its static level 0.
+With only the load stage on
 the schematic, the settling error at tt moved from 0.033 to 0.076 %. The
 wiring of the neighbouring stages is part of the figures, so the benches
 keep three extracted stages.
@@ -239,8 +239,9 @@ other levers of the plan were measured and left, as listed below.
 - Looser options (t3, t7) would save 25 to 45 % of a run, but every one
   moved a row figure by more than a tenth of its margin, and the figures
   need tighter steps, not looser ones (section 3). All three benches run at
-  trtol = 7 with chgtol = 1e-15, which costs 0 to 15 % more than t1 and
-  removes the node-order scatter of the settling and nonlinearity figures.
+  trtol = 7 with chgtol = 1e-15, which takes 3 to 4 % more iterations than
+  t1 at the worst corners and narrows the node-order scatter of the
+  settling and nonlinearity figures (section 3) without removing it.
 - One deck for two benches: the transfer and memory benches share the
   circuit but not the schedule, and merging them would lengthen the deck that
   the two gain faults simulate at every corner. No two benches share both.
