@@ -97,17 +97,19 @@ def logical_lines(text: str) -> list:
     return lines
 
 
-def read_deck(path: Path) -> list:
+def read_deck(path: Path, including: tuple = ()) -> list:
     """Logical lines of a deck with its .include files in place (not .lib)."""
     path = Path(path)
     if not path.is_file():
         raise CostError(f"deck not found: {path}")
+    if path.resolve() in including:
+        raise CostError(f"{path} includes itself")
     lines = []
     for line in logical_lines(path.read_text(errors="replace")):
         if line.lower().startswith(".include"):
             name = line.split(None, 1)[1].strip().strip("'\"")
             included = Path(name) if Path(name).is_absolute() else path.parent / name
-            lines += read_deck(included)
+            lines += read_deck(included, including + (path.resolve(),))
         else:
             lines.append(line)
     return lines

@@ -29,7 +29,7 @@ from pathlib import Path
 from . import cost
 from .kit import KIT, pdk_root, spiceinit_path
 
-ROOT   = Path(__file__).resolve().parents[1]
+ROOT   = cost.ROOT
 SOURCE = ROOT / "build" / "signoff" / "stage" / "spec"
 STUDY  = ROOT / "build" / "study"
 
@@ -131,8 +131,10 @@ def run(job: tuple) -> dict:
         result["error"] = str(error)
     if post.returncode:
         result["error"] = post.stderr.strip() or "post script failed"
-    result["figures"] = {line.split("=")[0].strip(): float(line.split("=")[1])
-                         for line in post.stdout.splitlines() if "=" in line}
+    try:
+        result["figures"] = read_figures(post.stdout)
+    except StudyError as error:
+        result["error"], result["figures"] = str(error), {}
     return result
 
 

@@ -150,6 +150,12 @@ def test_devices_missing_include_fails(tmp_path):
         cost.count_devices(deck)
 
 
+def test_devices_include_cycle_fails(tmp_path):
+    deck = write_deck(tmp_path, cells=".include cells.spice\n" + INCLUDED)
+    with pytest.raises(CostError, match="includes itself"):
+        cost.count_devices(deck)
+
+
 def test_devices_unreadable_instance_fails(tmp_path):
     with pytest.raises(CostError, match="unreadable instance"):
         cost.count_devices(write_deck(tmp_path, DECK.replace("x3 c d vdd 0 inv", "x3 w=1")))
