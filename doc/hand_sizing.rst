@@ -443,8 +443,10 @@ versions were as below.
   committed stage the constraints left the GDS the same to the byte, but
   they made the layout of the mirror_wide fault (wider mirror units)
   unbuildable, a cycle against the order that the stub slots impose, so
-  they were taken out again. The channel order needs a way to give way to
-  the slot order before it can be kept.
+  they were taken out again. The channel order needed a way to give way to
+  the slot order before it could be kept. The router now takes it as a
+  priority that gives way ("hub-radix sign-off cost and simulator
+  tolerances", section 6.4), with the committed GDS unchanged.
 * With the reference steered from the latch through track as well
   (following the last decision), the preceding stage's output node fell to
   0.24 V while that stage tracked after a decision 0, its mirror left

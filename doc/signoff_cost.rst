@@ -253,9 +253,8 @@ other levers of the plan were measured and left, as listed below.
   c15t7, 2026-12-21). The cost of a run therefore grows in proportion to the
   instances, and the 96 cascode and source fingers of a stage could be drawn
   as fewer, wider fingers at the cost of a taller device row. Halving them
-  would save about a seventh of an extracted run. That changes the layout and
-  every extracted figure, so it belongs with the leaner stage of the noise
-  study and was not done here.
+  would save about a seventh of an extracted run. Section 6 records the
+  attempt and why it has not landed.
 
 No limit, corner, level of the gain fit, fault or row was dropped.
 
@@ -296,3 +295,131 @@ leaner stage of the noise study). The chain Monte Carlo simulates twelve
 stages instead of three, so at the present cost per stage and iteration it
 cannot meet 180 s a sample at chgtol = 1e-15. Its levers are the same, and
 it must be planned against the cost table of the last run.
+
+6  Lean stage
+=============
+
+6.1  Finger width
+-----------------
+
+The lean stage draws the cascodes (MCD, MCM), the fold pair (MF, MFC), the
+reference pair (MR, MRC) and the steering pair (MRO, MRD) with fewer, wider
+fingers at the same total width and length, because every finger is a
+transistor of its own after extraction. The aim was at most 110 extracted
+transistors a stage against 187.
+
+The kit's lv MOS model is valid for fingers of 0.15 to 10 um (header of the
+model parameter file), and the PMOS model is not physical past that. One
+PMOS finger of L = 0.5 um at VSG = 0.75 V and VSD = 0.6 V carried the
+currents below (operating points at tt, 2026-12-21).
+
+==============  ==========
+finger (um)     ID (uA)
+==============  ==========
+8               92.9
+12              137.9
+16              177.8
+20              186.1
+25.6            159.5
+32              135.5
+==============  ==========
+
+A first layout with fingers of 24 to 25.6 um held 103 transistors, and its
+sign-off runs put the fold source 48 to 64 mV below its saturation voltage
+at every corner, because the bench's one-finger bias replica set the bias at
+a current density that the wide finger does not carry. The layout generator
+now refuses a finger wider than 10 um. With every finger at 10 um or less
+the eight devices need at least 66 fingers (MCD 8, MCM 12, MF 13, MFC 13, MR
+10, MRC 4, MRO 3, MRD 3), and the other 79 transistors of the stage are
+single fingers, 18 of them mirror units and dummies. The least is therefore
+145 transistors at the present widths, and 110 needs narrower devices or
+fewer of them, which is the sizing engine's work. The test of the 110 is a
+listed miss.
+
+6.2  Recorded attempts
+----------------------
+
+Three lean layouts with fingers of at most 10 um were drawn on 2026-12-21,
+all DRC and LVS clean. The first went through the spec group of `signoff
+run`, the second through its transfer and settle benches at the seven
+corners, and the third through `signoff sim` of the transfer bench at tt, ss
+85 C and ss 0 C. In the first two the cascodes keep their places in the NMOS
+row, each on a rail segment of its own in fingers of 8 um, short segments
+are raised so that their tallest tile reaches the channel, and the rails are
+joined by straps, and the second takes the committed layout's order of every
+channel track as its priority (section 6.4). The held gate's stubs reach
+1.4 um past their track, which
+gave 2.37 fF from `nd` and 1.06 fF from `iin` to `g2` against 2.31 and 1.07
+fF in the committed layout. The third keeps the NMOS row of the committed
+layout and draws only the PMOS devices leaner. The figures at ss 85 C and ss
+0 C are given below beside those of the committed layout (own `signoff run`
+and `signoff sim` runs of each).
+
+==========================  ===========  ===========  ===========  ==============================
+layout                      transistors  nonlin (%)   nonlin (%)   largest residual
+                                         ss 85 C      ss 0 C
+==========================  ===========  ===========  ===========  ==============================
+committed                   187          0.337        0.230        -0.34 % at 0.47 I_FS, ss 85 C
+lean, own rail segments     147          1.463        0.260        -1.46 % at 0.41 I_FS, ss 85 C
+lean, committed order       147          0.242        0.991        -0.99 % at 0.35 I_FS, ss 0 C
+lean PMOS only              171          0.990        0.350        -0.99 % at 0.47 I_FS, ss 85 C
+==========================  ===========  ===========  ===========  ==============================
+
+The second attempt with its bench's threshold replica drawn at the cascode
+finger width read 0.448 % at ss 0 C, with the same level partly steered.
+Every other row of the first attempt was met at the seven corners: gain
+1.549 to 1.567, supply 0.584 to 0.593 mA, settling 0.004 to 0.099 %, memory
+0.112 to 0.327 LSB, drain match 5.0 to 7.7 mV, least saturation margin 0.8
+mV at ff 85 C (3.7 mV in the committed layout), and stress unchanged at 1.55
+to 1.62 V (pending).
+
+Each failure is one fit level of the transfer bench, the level next to the
+comparator threshold, whose held output lies 0.4 to 1.5 % of I_FS below the
+line, as if its reference was partly steered when the load stage sampled it.
+The threshold lay between the levels at 0.41 and 0.47 I_FS in the committed
+layout, between 0.35 and 0.41 in the second attempt and above 0.47 at ss 85
+C in the third. It moves with the layout, because the channel packs its
+tracks anew whenever a device row changes width. Capacitors added to single
+nets of the committed stage in its ss 85 C transfer deck (own runs) place
+the sensitivity on the latch outputs: 3 fF on `outp` moved the threshold to
+between 0.35 and 0.41 I_FS, the step that the second attempt took, while 2
+fF on `pa1` or `pa2` moved the two levels next to the threshold by at most
+0.05 % of I_FS and 9 fF on `iin` by less than 0.01 %. The extracted wiring
+gives `outp` 36.8 fF and `outn` 35.1 fF in the committed layout, 39.3 and
+36.6 fF in the second attempt and 39.7 and 36.5 fF in the third, whose
+threshold moved the other way, so nets besides the latch outputs count as
+well. At ss 85 C and ss 0 C the comparator decides 2.2 to 2.3 ns after the
+sampling edge on a full-scale step, and on the level next to the threshold
+it took so long that the steering was not done by the end of the load
+stage's track window. The committed layout is not free of it either: its
+levels at 0.41 and 0.47 I_FS read -0.25 and -0.34 % at ss 85 C, and they set
+its nonlinearity there. The lean stage therefore waits for the comparator
+with its own sampled inputs (architecture, section 2.4), whose threshold
+bench measures the settling next to the threshold as a row of its own.
+
+6.3  Cost
+---------
+
+The decks of the first attempt took the same iterations as those of the
+committed layout (tt transfer 34803 against 35121, memory 36119 against
+35882, settle 22359 against 22424) with 15 % fewer circuit equations (3054
+against 3606). Their user time per run was 347 to 388 s for transfer, 353 to
+438 s for memory and 215 to 246 s for settle, against 354 to 439, 352 to 501
+and 255 to 298 s in the cost table of d280fa0, so a run cost about 0.85 to
+0.9 times as much. The architecture's budget assumes 0.55. At 147
+transistors a stage the cost falls short of that by itself, and the rest of
+the budget rests on the noise study's stage.
+
+6.4  Channel order
+------------------
+
+The channel router now takes a priority order of nets (`nd`, `iout`, `nm`,
+`iin`, `nf` for the stage), which places a net of the order ahead of the
+other nets ready for a track without waiting for one that is not ready, so
+the order that the stub slots impose still wins where the two disagree. The
+slot book no longer lets a lower-row stub share a slot with an upper-row
+stub of the shield net, because the shared slot holds the shield's track up,
+and a wide net no longer packs beside the quiet net, because its placeholder
+tracks would take the shield's track. The committed stage's GDS is the same
+to the byte with these rules. The copies of the mirror faults now have `vss`
+right above `g2` and `nd` above it, as the design has.

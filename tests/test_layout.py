@@ -405,3 +405,132 @@ def test_gate_stub_stops_short_of_an_upper_stub_at_its_slot():
         routes = plan_routes((Row(False, [tile(held)]), Row(True, [tile(other)])), [], tracks, spans)
         wire = next(rect for layer, rect in routes["g2"].wires if layer == rules.METAL2)
         assert wire.y1 == expected
+
+
+# ===========================================================================
+# Channel order of the analog nets and the shield above the held gate
+# ===========================================================================
+
+@pytest.mark.parametrize("first_upper", [True, False])
+def test_shield_never_shares_a_slot_above_a_signal_net(first_upper):
+    # either row may take the slot first
+    book = SlotBook(shields=("vss",), quiet=("g2",))
+    first, second = (("vss", True), ("nm", False)) if first_upper else (("nm", False), ("vss", True))
+    assert book.take(1000, first[0], upper=first[1])
+    assert not book.take(1000, second[0], upper=second[1])
+    assert "nm" not in book.below
+
+
+def test_shield_may_share_a_slot_above_the_quiet_net():
+    book = SlotBook(shields=("vss",), quiet=("g2",))
+    assert book.take(1000, "g2", upper=False)
+    assert book.take(1000, "vss", upper=True)
+    assert book.below == {"g2": {"vss"}}
+
+
+def test_shield_below_a_signal_net_is_still_allowed():
+    book = SlotBook(shields=("vss",), quiet=("g2",))
+    assert book.take(1000, "vss", upper=False)
+    assert book.take(1000, "nm", upper=True)
+
+
+@pytest.mark.parametrize("order, expected", [(("nd", "nm"), ("nd", "nm")), (("nm", "nd"), ("nm", "nd"))])
+def test_ordered_nets_take_tracks_in_their_order(order, expected):
+    # both overlap, and nm starts further left, which left-edge packing would
+    # put first
+    spans = {"nm": (0, 9000), "nd": (4000, 9000), "other": (1000, 2000)}
+    levels = assign_tracks(spans, {}, order=order)
+    assert levels[expected[0]] < levels[expected[1]]
+    # a net outside the order still packs beside nd, left of it
+    assert levels["other"] == levels["nd"]
+
+
+def test_order_gives_way_to_the_slot_order():
+    spans = {"nm": (0, 9000), "nd": (4000, 9000)}
+    levels = assign_tracks(spans, {"nm": {"nd"}}, order=("nd", "nm"))
+    assert levels["nm"] < levels["nd"]
+
+
+@pytest.mark.parametrize("wide", [True, False])
+def test_wide_net_does_not_pack_beside_the_quiet_net(wide):
+    # a wide net's placeholder would take the shield's track above g2
+    spans = {"g2": (0, 4000), "a": (6000, 9000), "vss": (0, 9000)}
+    below = {}
+    first = ()
+    if wide:
+        spans.update({"a#1": (6000, 9000), "a#2": (6000, 9000)})
+        below = {"a": {"a#1"}, "a#1": {"a#2"}}
+        first = ("a#1", "a#2")
+    levels = assign_tracks(spans, below, ("g2",), first=first, shields=("vss",))
+    assert levels["vss"] == levels["g2"] + 1
+    assert (levels["a"] == levels["g2"]) is not wide
+
+
+@pytest.mark.parametrize("mirror_units", [10, 14, 8])
+def test_stage_keeps_its_analog_channel_order(tmp_path, mirror_units):
+    # g2, the vss shield, then nd, iout, nm, iin and nf as signed off, and
+    # the same around g2 with the mirror widths of the two planted gain faults
+    import hubradix.layout.builder as builder
+    from hubradix.netlist import read_sizing, render
+
+    seen = []
+    original = builder.assign_tracks
+
+    def spy(*args, **kwargs):
+        levels = original(*args, **kwargs)
+        seen.append(levels)
+        return levels
+
+    sizing = read_sizing()
+    sizing["mirror"]["mirror_units"] = mirror_units
+    netlist = write(tmp_path, render("cm_stage.spice.j2", sizing), "cm_stage.spice")
+    try:
+        builder.assign_tracks = spy
+        generate(netlist, tmp_path / "stage.gds", cache=Path(__file__).resolve().parents[1] / "build" / "layout"
+                 / "pcells")
+    finally:
+        builder.assign_tracks = original
+    assert seen
+    for levels in seen:
+        # the shield right above g2 and nd right above the shield, where the
+        # held gate's stubs reach it, in the design and in both faults
+        assert levels["vss"] == levels["g2"] + 1 and levels["nd"] == levels["vss"] + 1
+        assert levels["nd"] < levels["nm"] < levels["iin"]
+        if mirror_units == 10:
+            order = sorted(("g2", "vss", "nd", "iout", "nm", "iin", "nf"), key=lambda net: (levels[net], net))
+            assert order == ["g2", "vss", "nd", "iout", "nm", "iin", "nf"]
+
+
+# ===========================================================================
+# Finger widths and the instance budget
+# ===========================================================================
+
+@pytest.mark.parametrize("width, fingers, message", [
+    ("10u", 1, None),
+    ("10.005u", 1, "wider than the 10000 nm"),
+    ("20.01u", 2, "wider than the 10000 nm"),
+    ("20u", 2, None),
+])
+def test_finger_width_stays_within_the_model_range(width, fingers, message):
+    from hubradix.layout.netlist import Device
+    from hubradix.layout.rows import mos_variant
+
+    device = Device("XM1", "sg13_lv_pmos", {"d": "a", "g": "b", "s": "vdd", "b": "vdd"},
+                    {"w": float(width[:-1]) * 1e-6, "l": 0.5e-6, "ng": fingers, "m": 1}, 1)
+    if message is None:
+        assert dict(mos_variant(device).params)["ng"] == fingers
+        return
+    with pytest.raises(LayoutError, match=message):
+        mos_variant(device)
+
+
+# Listed miss: 110 instances need fingers past the model's valid width of
+# 10 um at the present device widths ("hub-radix sign-off cost and simulator
+# tolerances", section 6.1).
+@pytest.mark.xfail(strict=True, reason="listed miss: the stage holds 187 fingers, and the least with "
+                                       "fingers of at most 10 um is 145")
+def test_stage_has_at_most_110_device_fingers():
+    # the extraction keeps every finger as its own transistor instance
+    circuit = stage_shapes()
+    fingers = sum(int(device.params["ng"]) for device in circuit.devices if device.is_mos)
+    assert fingers <= 110

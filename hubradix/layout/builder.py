@@ -31,7 +31,7 @@ def build(circuit: Circuit, placement: Placement, cache: Path | None = None) -> 
         channel_nets.update(device.nets.values())
     add_feeds(lower, upper, channel_nets)
 
-    book = SlotBook()
+    book = SlotBook(placement.shields, placement.quiet)
     place_row(lower, book)
     place_row(upper, book)
 
@@ -81,7 +81,7 @@ def assemble(circuit, placement, lower, upper, book, caps, cap_cells, start, abo
         extra[net] = chain[1:]
     levels = assign_tracks(spans, below, placement.quiet, placement.clocks,
                            first=tuple(name for chain in extra.values() for name in chain),
-                           shields=placement.shields)
+                           shields=placement.shields, order=placement.order)
     for net, chain in extra.items():
         if [levels[name] for name in chain] != list(range(levels[net] + 1, levels[net] + len(chain) + 1)):
             raise LayoutError(f"channel: the tracks of wide net {net} are not adjacent")

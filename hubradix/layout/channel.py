@@ -18,12 +18,14 @@ def interval(xs: list) -> tuple:
 
 
 def assign_tracks(spans: dict, below: dict, quiet: tuple = (), clocks: tuple = (), first: tuple = (),
-                  shields: tuple = ()) -> dict:
+                  shields: tuple = (), order: tuple = ()) -> dict:
     # Left-edge packing from the bottom track up. A net waits until every net
     # that must lie below it has a track. Quiet nets take the lowest tracks,
     # a shield net the track right above them, and clock nets keep
     # CLOCK_GUARD free tracks above the last quiet one unless nothing else is
-    # ready.
+    # ready. Nets named in order go ahead of the others that are ready, in
+    # that order; a net of the order never waits for one that is not ready,
+    # so the slot order still wins where the two disagree.
     under = {net: set() for net in spans}
     for low, highs in below.items():
         for high in highs:
@@ -35,11 +37,12 @@ def assign_tracks(spans: dict, below: dict, quiet: tuple = (), clocks: tuple = (
     level, last_quiet = 0, None
     while remaining:
         ready = sorted((net for net in remaining if under[net] <= set(levels)),
-                       key=lambda net: (spans[net][0], net))
+                       key=lambda net: (order.index(net) if net in order else len(order), spans[net][0], net))
         if not ready:
             raise LayoutError("channel: cyclic track order among " + ", ".join(sorted(remaining)))
         chosen = [net for net in first if net in ready]
         chosen += [net for net in quiet if net in ready][:1]
+        beside_quiet = any(net in quiet for net in chosen)
         if last_quiet == level - 1 and not chosen:
             chosen = [net for net in shields if net in ready and net not in levels][:1]
         if chosen:
@@ -47,6 +50,10 @@ def assign_tracks(spans: dict, below: dict, quiet: tuple = (), clocks: tuple = (
         guarded = last_quiet is not None and level <= last_quiet + CLOCK_GUARD
         candidates = [net for net in ready if net not in chosen and net not in quiet and net not in first
                       and not (net in shields and last_quiet == level)]
+        # a wide net beside a quiet one would put its placeholder on the
+        # shield's track
+        if beside_quiet:
+            candidates = [net for net in candidates if not set(below.get(net, ())) & set(first)]
         if guarded:
             candidates = [net for net in candidates if net not in clocks] or \
                          ([] if chosen else candidates)

@@ -26,6 +26,7 @@ class Placement:
     pairs: tuple = ()          # differential nets routed on tracks of one span
     wide: tuple = ()           # nets that carry the stage current, on wide tracks
     shields: tuple = ()        # static net on the track right above the quiet ones
+    order: tuple = ()          # nets that go ahead of the others, lowest first
 
 
 # ===========================================================================
@@ -72,7 +73,8 @@ CM_STAGE = Placement(
     clocks=("phi", "phib", "dly1", "clkc", "hold"),
     pairs=(("pa1", "pa2"), ("x1", "x2"), ("outn", "outp"), ("sn", "rn"), ("q", "qb")),
     wide=("iin", "iout", "nd", "nm", "nf", "nr", "ref"),
-    shields=("vss",))
+    shields=("vss",),
+    order=("nd", "iout", "nm", "iin", "nf"))
 
 PLACEMENTS = {
     "cm_stage": CM_STAGE,

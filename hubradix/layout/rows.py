@@ -87,6 +87,9 @@ def mos_variant(device) -> pcells.Variant:
     if finger < 150 or finger * fingers != width or finger % rules.GRID:
         raise LayoutError(f"{device.name}: w={width} nm does not split into {fingers} fingers of "
                           f"at least 150 nm on the grid")
+    if finger > rules.FINGER_MAX:
+        raise LayoutError(f"{device.name}: fingers of {finger} nm are wider than the "
+                          f"{rules.FINGER_MAX} nm for which the kit's model is valid")
     return pcells.mos_variant(device.kind, width, length, fingers)
 
 
@@ -201,9 +204,11 @@ class SlotBook:
     # one x, which is allowed when the lower net's track can lie below the
     # upper net's. Those orderings must stay acyclic.
 
-    def __init__(self):
+    def __init__(self, shields: tuple = (), quiet: tuple = ()):
         self.used = ({}, {})          # lower, upper: stub x -> net
         self.below = {}               # net -> nets whose tracks must lie above it
+        self.shields = set(shields)   # may lie above the quiet nets only
+        self.quiet = set(quiet)
 
     def reaches(self, start: str, goal: str) -> bool:
         stack, seen = [start], set()
@@ -228,6 +233,11 @@ class SlotBook:
         if other is not None and other != net:
             low, high = (other, net) if upper else (net, other)
             if self.reaches(high, low):
+                return False
+            # A shared slot under a shield would hold the shield's track up
+            # until the lower net has one, and the track right above the
+            # quiet net would go to another net.
+            if high in self.shields and low not in self.quiet:
                 return False
             self.below.setdefault(low, set()).add(high)
         self.used[1 if upper else 0][x] = net

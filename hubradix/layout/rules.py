@@ -29,6 +29,7 @@ LABEL_DATATYPE = 25
 # Rule values (nm)
 # ===========================================================================
 GRID             = 5
+FINGER_MAX       = 10000       # widest finger of the kit's lv MOS model
 CONT_SIZE        = 160
 POLY_ENC_CONT    = 70
 M1_END_CONT      = 50
