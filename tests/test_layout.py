@@ -445,6 +445,19 @@ def test_ordered_nets_take_tracks_in_their_order(order, expected):
     assert levels["other"] == levels["nd"]
 
 
+@pytest.mark.parametrize("order, message", [(("nd",), None), (("nx",), "net nx is not in the netlist")])
+def test_order_net_missing_from_netlist_is_refused(order, message):
+    from dataclasses import replace
+
+    circuit = stage_shapes()
+    placement = replace(placement_for(circuit), order=order)
+    if message is None:
+        check(circuit, placement)
+        return
+    with pytest.raises(LayoutError, match=message):
+        check(circuit, placement)
+
+
 def test_order_gives_way_to_the_slot_order():
     spans = {"nm": (0, 9000), "nd": (4000, 9000)}
     levels = assign_tracks(spans, {"nm": {"nd"}}, order=("nd", "nm"))

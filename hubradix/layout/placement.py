@@ -178,7 +178,7 @@ def check(circuit: Circuit, placement: Placement):
 
     paired = [net for pair in placement.pairs for net in pair] + list(placement.wide)
     for net in (tuple(placement.labels) + tuple(placement.quiet) + tuple(placement.clocks) + tuple(paired)
-                + tuple(placement.shields)):
+                + tuple(placement.shields) + tuple(placement.order)):
         if net not in nets:
             raise LayoutError(f"{where}: net {net} is not in the netlist")
     if placement.nmos and placement.substrate not in nets:
