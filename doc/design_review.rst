@@ -13,7 +13,10 @@ The plan of the pipeline stage was reviewed before design work by reviewers
 who got only the requirements and the plan (rows R1 to R10, from "Design
 review of the architecture"). The plan changed again after the first signed-off
 stage, and one reviewer who got only the requirements and that plan found
-rows P1 to P6 (section 6). A later list of cases (rows C1 to C5) was read
+rows P1 to P6 (section 6). After a schematic probe of a comparator on the
+held gate, the plan moved the comparator onto its own sampled inputs, and
+two reviewers who got only the requirements and that plan found rows Q1 to
+Q6 and S1 to S4 (section 8). A later list of cases (rows C1 to C5) was read
 from the plan and the specification without simulation. The first sizing
 runs changed the plan (PMOS cascodes with a `vbp` port, reference steered in
 during track, comparator preamplifier, rebuilt bootstrap, hold capacitor).
@@ -285,10 +288,14 @@ covers it now or the issue that will.
      - fatal
      - Every comparator resolves inside the non-overlap at every corner;
        the latch clock waits only for the charge kick of MS and MBI.
-     - not covered yet: the settle bench prints the decision time
-       (`settle.decision_ns`, 1.3 to 2.2 ns after extraction), but its row
-       (0.45 ns) and the threshold-edge transfer case wait for a comparator
-       that meets it ("cm_stage: first hand sizing", sections 6 and 8).
+     - not met: the settle bench's own row `decision_errors` (inputs of
+       0.38 and 0.62 I_FS, each after a decision 0 of the preceding stage)
+       counts 1 wrong decision at every corner after extraction, the input
+       of 0.38 I_FS deciding 1, and the bench prints the decision time to
+       `dout` (1.26 to 2.19 ns) and to the steering node `st` (1.05 to
+       1.83 ns) for every step (``signoff sim signoff/stage.toml settle``,
+       2026-12-21, "cm_stage: first hand sizing", section 9). The fix is
+       the comparator with its own sampled inputs (rows Q6 and S1 to S4).
        Seen since in
        extracted runs: a level of 0.41 I_FS half steered at ss 0 C in one
        layout variant, and the two levels above the threshold 0.36 and
@@ -408,3 +415,171 @@ The repairs of the nonlinearity after extraction found the cases below.
        which holds the 50 mV as a sizing constraint.
      - own rows `saturation` and `saturation_ends` at 0 mV (met); the
        50 mV is not met (sizing engine issue).
+
+8  Review of the comparator with its own samples
+================================================
+
+The comparator's input was moved off `g1`, because the decision raced the
+preceding stage's return to track (row P1). One reviewer who got only the
+requirements and the changed plan reported Q1 to Q5; the first change it
+reviewed (the preamplifier on the held gate `g2`) failed in a schematic
+probe (Q6), so the plan moved the comparator onto its own sampled inputs,
+which a second reviewer read (S1 to S4). Rows D1 to D3 are findings of the
+project's own runs of that plan (2026-12-21, "cm_stage: first hand sizing",
+section 9). The stage as committed still compares `g1` directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - When a stage decides 0 its reference leaves the next stage's input at
+       the moment of decision, inside that stage's track window; at
+       ss 85 C 0.2 % needs about 3 ns, so the step must land within about
+       1 ns of the sampling edge, and a near-threshold input makes the latch
+       slower still.
+     - serious
+     - The latch fires as soon as the comparator's switches are open; the
+       settling row holds on a near-threshold grid; the decision time to the
+       steering node is printed and carried by the engine's settling model.
+     - in part: the settle bench prints the time to the steering node `st`
+       for every decision 0 (`steer_ns`, 1.05 to 1.83 ns after extraction)
+       and to `dout` for every step; the near-threshold settling is the
+       threshold bench's `settle_pct` (threshold bench issue), the settling
+       model the sizing engine's.
+   * - Q2
+     - The redundancy of 0.0625 I_FS holds only at r = 1.6, and a threshold
+       spread of 0.048 to 0.053 I_FS at one sigma cannot pass it at
+       3 sigma.
+     - serious
+     - The residue is centred on the design gain and every stage is kept
+       linear from -0.1 to 1.1 I_FS, with a tolerance of 0.10 I_FS at
+       r = 1.70.
+     - not covered yet: over-range rows and the threshold row over 10
+       samples (threshold bench issue); the engine's chain model at
+       r = 1.70 (sizing engine issue).
+   * - Q3
+     - A half-size dummy driven rail to rail leaves a pedestal of -5.6 to
+       -8.0 mV on `g2`, so a threshold referred to the input reads
+       0.074 I_FS high.
+     - serious
+     - The comparator samples `g1` and `vth` through equal switches; the
+       pedestal shifts only the residue, is printed as
+       `transfer.pedestal_ifs` and absorbed by centring c.
+     - not covered yet: `transfer.pedestal_ifs` and the threshold bench
+       (threshold bench issue), the engine's charge-injection model (sizing
+       engine issue).
+   * - Q4
+     - With 8 samples in sign-off and 40 outside CI, a later change that
+       lowers the mean gain passes CI while a stale 40-run table stands.
+     - serious
+     - The 40-run record names the digest of the netlist and GDS, and CI
+       fails when the built digest differs while the Monte Carlo's pending
+       row is absent.
+     - not covered yet: comes with the chain bench and its Monte Carlo
+       (pending rows gain_mc, dnl and montecarlo).
+   * - Q5
+     - With saturation as a check that voids a run, the mirror x1.4 fault
+       prints no gain and fails the gain row for the wrong reason.
+     - minor
+     - Saturation and drain match are rows, never checks that void a run.
+     - rows `saturation`, `saturation_ends`, `drain_match` and
+       `drain_match_ends`; in the clean-clone CI run of 04fbb90
+       (2026-12-21, read from its run folders, the run stopped before its
+       end) the mirror_wide fault printed a gain of 2.17 to 2.22 at the six
+       corners that had finished.
+   * - Q6
+     - A schematic probe with the preamplifier on `g2`: memory 1.0 to
+       1.5 LSB, settling 1.6 to 2.5 %, the threshold 0.047 I_FS apart after
+       a low and a high previous input.
+     - fatal for that change
+     - Nothing of the comparator sits on `g2`; the comparator samples its
+       own inputs through a preamplifier with diode loads and no
+       hysteresis.
+     - the change was not taken; the memory and settling rows at the seven
+       corners after extraction cover `g2`. The own-sample comparator was
+       drawn and not taken (rows D1 and D3).
+   * - S1
+     - The channel charge of `MS` kicks `g1` by about 17 mV, and a
+       comparator switch still on passes it to `gc` but not to `tc`
+       (0.014 to 0.030 I_FS); a shared `vth` line dilutes the `vth` kick.
+     - serious
+     - The comparator switches open no later than `MS`; the remaining kick,
+       the hold nodes' kT/C and the line loading are lines of the threshold
+       budget.
+     - not covered yet: the threshold bench at seven corners without
+       mismatch (threshold bench issue); row D1 found a larger kick from the
+       wiring of the boosted gate.
+   * - S2
+     - A latch fired as soon as the switches open sees the preamplifier's
+       lagging view of a moving input: 0.024 to 0.073 I_FS at
+       0.57 I_FS/ns.
+     - serious
+     - The latch fires about four preamplifier time constants after the
+       switches open; the threshold bench prints the shift at the largest
+       slope, the chain its moving-input code error.
+     - not covered yet: `threshold.slope_ifs` (threshold bench issue) and
+       `chain.moving_lsb` (chain bench); row D3 found the four time
+       constants out of reach of the present supply.
+   * - S3
+     - A near-threshold grid fixed around 0.5 I_FS misses the real
+       threshold by 0.004 to 0.020 I_FS, and the slow-latch case goes
+       unseen.
+     - serious
+     - The threshold bench finds the threshold in the same run and steps
+       0.001 I_FS either side of it, with an own settling row.
+     - not covered yet: `threshold.settle_pct` (threshold bench issue).
+   * - S4
+     - Over 10 samples a design at a true 3 sigma of 0.10 I_FS passes the
+       threshold row with a chance of 0.42, so one fixed-seed draw decides.
+     - minor
+     - The engine designs for a predicted 3 sigma of at most 0.07 I_FS and
+       holds the 10-sample sigma against the prediction within 0.61 to
+       1.37 times.
+     - not covered yet: the engine's threshold test (sizing engine issue).
+   * - D1
+     - With the comparator's switches on the boosted gate (0.3 um /
+       0.13 um, 1 um / 0.5 um gate capacitors on `gc` and `tc`), the
+       extraction coupled the boosted gate 2.5 to 3.0 fF into `gc` and
+       1.3 fF into `tc` in both placements tried. In the first (switches
+       beside MCD) the sampling edge at tt pulled `gc` down by 206 mV and
+       `tc` by 164 mV, 43 mV apart (0.47 I_FS), the preamplifier lost its
+       common mode and the latch took 1.5 ns; the nonlinearity was 0.55 %
+       at ss 85 C and the memory figure 0.91 LSB there. The second (beside
+       MS) was extracted but not simulated. On the schematic the same circuit met every row tried
+       (settling 0.003 to 0.058 %, no wrong decision).
+     - fatal for that layout
+     - `gc` and `tc` need a front end drawn as one mirror-symmetric cell:
+       both switches and hold capacitors side by side, the boosted gate
+       entering on the axis, `vss` above and beside both hold nodes, and no
+       clock or bootstrap wire over them. At 50 fF a hold node takes 29 mV
+       per femtofarad of boosted-gate coupling, so the two couplings must
+       agree within about 0.04 fF.
+     - not covered yet: the comparator issue goes on; the extracted
+       coupling of the boosted gate to each hold node is the figure to hold.
+   * - D2
+     - Driving every stack node of the logic (the NAND of `st`, the SR
+       latch, the hold NOR) took the stress figure from 1.56 to 1.63 V to
+       1.45 to 1.50 V after extraction, but raised the supply current to
+       0.5985 mA at ff 0 C (1.5 uA from its row) and the nonlinearity to
+       0.375 % at ss 0 C, and `dly1` against the supply was again the
+       largest pair (1.50 V), kicked through its wiring.
+     - serious
+     - Not taken. The stress row needs the logic drawn with its fast nodes
+       shielded or held by stronger drivers inside the supply budget.
+     - the stress row stays open with the committed figures.
+   * - D3
+     - A static preamplifier with diode loads on the present 17 uA tail has
+       a gain-bandwidth of about 2 GHz (probe at tt: gain 2.52 with a
+       337 ps time constant, gain 1.72 with 283 ps), so a gain of 2.3
+       needs about 0.2 ns and four time constants about 0.8 ns, on top of a
+       steering time that is already 1.8 ns at ss 85 C after extraction.
+     - serious
+     - The preamplifier's current, gain and latch input size are traded
+       against the supply row in the sizing engine.
+     - not covered yet: the sizing engine issue.

@@ -218,7 +218,9 @@ fs         1.641 ns
 
 The tt figure was checked once against a second reading of the same deck,
 from `phi1` and `dout` written by ``wrdata`` around the final down step
-(1.647 ns both ways, the case ``tests/cases/settle_tt_dout.dat``).
+(1.647 ns both ways). The case ``tests/cases/settle_tt_dout.dat`` was made
+again with the near-threshold samples of section 9.1 (2026-12-21): 1.647 ns
+to `dout` and 1.363 ns to `st` both ways.
 
 7  Nonlinearity after extraction
 ===============================
@@ -590,3 +592,136 @@ these samples are listed as misses.
 The figures after
 extraction are those of the last ``signoff run``, which CI prints, and are
 listed with each open row in ``signoff/pending``.
+
+9  Near-threshold decisions and the comparator with its own samples
+====================================================================
+
+9.1  Near-threshold decisions of the committed stage
+----------------------------------------------------
+
+The settle bench now starts with two near-threshold samples, 0.62 and
+0.38 I_FS, each reached after a decision 0 of the preceding stage, so that
+the preceding stage's reference returns into the input node when it
+re-enters track, 0.5 ns after the sampling edge; each follows a decision of
+the other kind, so that `dout` moves. They take the place of the second
+start slot, so the run is one period (8 ns) longer. A version that put them
+in place of both start slots failed at tt: the decision held at the
+operating point follows whatever the held gates settle to there (`g1` at
+0.66 V, decision 1 at tt), so the first sample's `dout` did not move. The
+row
+`decision_errors` (at most 0) counts the samples whose held `dout` gives
+the other decision. For every step the bench prints the time from the
+falling `phi` at half swing to `dout` at 90 % of its swing
+(`dout_ns_KIND`, the largest as `decision_ns`) and, for every decision 0,
+to the steering node `st` at half swing (`steer_ns_KIND`, the largest as
+`steer_ns`). A wrong decision leaves `dout` and `st` still, so those
+measures are preset to 0 and listed in the bench's ``may_fail``, and the
+post script counts the decision instead of voiding the run.
+
+``signoff sim signoff/stage.toml settle`` on the extracted committed stage
+(2026-12-21) gave the figures below. The input of 0.38 I_FS decided 1 at
+every corner: the comparator compares `g1` itself and resolves 1.0 to
+1.8 ns after the edge, after the returning reference has lifted `g1`
+(finding P1 of the design review). The row is open.
+
+========  ===========  ===============  ==========  ==========  ==========
+corner    settle (%)   decision errors  dout (ns)   st (ns)     stress (V)
+========  ===========  ===============  ==========  ==========  ==========
+tt        0.028        1                1.646       1.363       1.604
+ss_hot    0.063        1                2.181       1.812       1.610
+ss_cold   0.068        1                2.189       1.826       1.630
+ff_hot    0.073        1                1.315       1.102       1.564
+ff_cold   0.050        1                1.259       1.047       1.585
+sf        0.053        1                1.661       1.397       1.589
+fs        0.042        1                1.640       1.340       1.613
+========  ===========  ===============  ==========  ==========  ==========
+
+The settling figures differ from those of section 8.1 (0.012 to 0.085 %)
+because the steps now follow the near-threshold samples instead of a start
+slot; all lie below half the row's limit. The run of the tt corner took
+286 s of ngspice time (24490 iterations, 5599 accepted time points); the
+cost table of "hub-radix sign-off cost and simulator tolerances" gives the
+committed bench's figures.
+
+9.2  Comparator with its own samples (not taken)
+------------------------------------------------
+
+The plan's comparator ("hub-radix architecture", section 2.4) was drawn on
+2026-12-21 and carried through layout and extraction, DRC and LVS clean. It
+is not in the design. Two NMOS switches MKG and MKT of 0.3 um / 0.13 um,
+gated by the boosted gate `gb`, connected `g1` and `vth` to the hold nodes
+`gc` and `tc`, each with an NMOS gate capacitor of 1 um / 0.5 um; the
+preamplifier kept its 2 um / 0.5 um pair and 1 um / 1 um tail and got diode
+loads only (2 um / 0.5 um, no cross-coupled pair); the latch and its clock
+were unchanged. The benches set `gc` and `tc` to 0.6 V at the operating
+point, because the hold nodes have no DC path; without it the first
+period lifted the preamplifier outputs to 1.77 V at ss 0 C.
+
+The preamplifier was sized in an own DC and AC probe at tt (`vbc` replica,
+latch inputs as load), in which the tail carries 17 uA:
+
+==========================  =====  ===============
+loads (um / um)             gain   time constant
+==========================  =====  ===============
+8 / 0.5 diodes only         0.91   280 ps
+8 / 0.5 and 4 / 0.5 cross   2.27   1193 ps
+2 / 0.5 diodes              1.72   283 ps
+1 / 0.5 diodes              2.52   337 ps
+0.5 / 0.5 diodes            4.03   467 ps
+1 / 0.5, latch pair 1/0.3   2.52   197 ps
+==========================  =====  ===============
+
+Gain times bandwidth stays near 2 GHz on this tail current, so a gain of
+2.3, which keeps the latch's share of the threshold spread where it is
+("hub-radix architecture", section 2.4), needs about 0.2 ns, and four time
+constants about 0.8 ns. With loads of 1 um the preamplifier's output common
+mode fell to 0.55 V and the latch took about 0.65 ns from its clock to
+`st`, so 2 um loads were drawn, with the latch clock as before (0.08 ns
+after the switches open at tt on the schematic): the four time constants of
+the plan were not met (design review, row D3).
+
+On the schematic (settle bench with the near-threshold samples at tt,
+ss 85 C, ss 0 C and ff 85 C) the stage met every row tried: settling 0.029,
+0.003, 0.024 and 0.058 %, no wrong decision, `dout` 0.81, 1.06, 1.22 and
+0.61 ns, stress 1.52, 1.52, 1.53 and 1.50 V. The committed comparator on
+the same schematic benches took 0.53, 0.68, 0.68 and 0.44 ns to `dout`.
+
+After extraction the boosted gate coupled 2.51 fF into `gc` and 1.37 fF
+into `tc`. In the settle deck at tt the sampling edge pulled `gc` from
+0.570 to 0.364 V and `tc` from 0.582 to 0.418 V, 43 mV apart, which is
+0.47 I_FS; the preamplifier's tail lost most of its current with the
+common mode, and the latch took 1.5 ns from its clock. The spec group
+(``signoff run --only drc,lvs,pex,spec``, stopped before its end) gave a
+gain of 1.568 to 1.592 and a supply of 0.584 to 0.595 mA, but a
+nonlinearity of 0.552 % at ss 85 C, no figures at ss 0 C (a fit level at
+0.41 I_FS still moving at the end of track), memory figures of 0.455 LSB at
+tt and 0.912 LSB at ss 85 C, and decision times of 1.3 to 1.8 ns at the
+ff corners. With the switches and capacitors moved beside MS and `gc`,
+`tc` routed as a pair, the extraction gave 3.02 fF from `gb` to `gc`,
+1.34 fF to `tc`, 2.53 fF from the top plate to `tc` and 1.33 fF from
+`hold` to `gc`; that version was not simulated. The single routing channel
+cannot give the two hold nodes equal coupling, so the front end needs its
+own mirror-symmetric drawing, with `vss` around both hold nodes and `gb`
+entering on the axis (design review, row D1). At 50 fF a hold node moves
+29 mV per femtofarad of coupling to `gb`, so the two couplings must agree
+within about 0.04 fF for an offset of 1 mV (0.011 I_FS).
+
+9.3  Stress: driven stack nodes (not taken)
+-------------------------------------------
+
+Every stack node of the logic was given a driver: the PMOS pair of the
+hold NOR was turned round (the `phi` device at the output) with an NMOS
+driving `nh` as the inverse of `dly1`; the NAND of `st` got its `phib`
+device at the output and its stack node `ln3` driven as the inverse of
+`rn` by a PMOS beside MLN3A; the SR latch got NMOS devices of 0.5 um that
+pull `lp1` and `lp2` low with the upper PMOS off, and series PMOS of 1 um.
+On the schematic at tt the largest pair fell from 1.52 V (`dly1`) to 1.37 V
+(`pg` against the top plate, and `qb` against the supply). After
+extraction (spec group, 2026-12-21, memory bench not run) the stress
+figure was 1.45 to 1.50 V at the seven corners against 1.56 to 1.63 V, but
+`dly1` against the supply was again the largest pair (1.50 V at ss 0 C),
+the supply current rose to 0.594 to 0.5985 mA (ff 0 C, 1.5 uA from the
+row), the nonlinearity at ss 0 C to 0.375 %, the settling error to
+0.050 to 0.112 %, and the steering time at ss 85 C to 1.89 ns. The input of
+0.38 I_FS still decided 1 at every corner. The variant was not taken
+(design review, row D2).

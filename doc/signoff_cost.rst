@@ -423,3 +423,33 @@ and a wide net no longer packs beside the quiet net, because its placeholder
 tracks would take the shield's track. The committed stage's GDS is the same
 to the byte with these rules. The copies of the mirror faults now have `vss`
 right above `g2` and `nd` above it, as the design has.
+7  Near-threshold samples of the settle bench
+=============================================
+
+The settle bench got two near-threshold samples (0.62 and 0.38 I_FS, each
+after a decision 0 of the preceding stage) for the row `decision_errors`
+("cm_stage: first hand sizing", section 9.1). They take the place of the
+second start slot, so the run is one period (8 ns) longer, 132.5 ns against
+124.5 ns. A version that kept the length, with the samples in place of both
+start slots, lost the decision time of its first sample at tt, because the
+decision held at the operating point is not known.
+
+On the extracted committed stage (``signoff sim signoff/stage.toml
+settle``, 2026-12-21, with other runs beside it) the bench took the
+iterations below, against the committed deck run at the same time.
+
+========  =====================  =====================
+corner    committed deck         with the samples
+========  =====================  =====================
+tt        22739 it., 302 s       24490 it., 286 s
+ss_hot    20548 it., 272 s       22486 it., 293 s
+========  =====================  =====================
+
+The iterations grew by 8 and 9 %, and the user time of the seven corners
+with the samples was 286 to 332 s. The spec group runs the bench at seven
+corners and the switch fault again at seven, so at about 20 s a run the
+two groups take about 5 CPU-minutes more, and the switch fault's wall
+time, set by its slowest corner, about half a minute more. CI was 59.4
+minutes in the clean-clone run of 04a2774, within a minute of its limit,
+so the near-threshold samples were not given a slot of their own beyond
+this one; CI prints its wall time at the end of every run.

@@ -316,10 +316,22 @@ def print_figures(figures: dict):
 SETTLE_KINDS       = ("init_up", "step_up", "final_up", "init_down", "step_down", "final_down")
 DECISION_KINDS     = {"step_up": 1, "final_up": 1, "step_down": -1, "final_down": -1}
 DECISION_WINDOW_NS = 3.0       # the settle deck looks for dout this long after the edge
+# near-threshold samples after a decision 0 of the preceding stage: the
+# decision each must give and the move of dout that the schedule expects
+NEARBY_KINDS       = {"err_high": (1, 1), "err_low": (0, -1)}
+STEER_KINDS        = ("step_down", "final_down")
+
+
+def delay_ns(edge: float, crossing: float, what: str) -> float:
+    delay = (crossing - edge) * 1e9
+    if not 0 < delay < DECISION_WINDOW_NS:
+        raise BenchDataError(f"{what} crossed {delay:.3f} ns after phi, outside 0 to "
+                             f"{DECISION_WINDOW_NS:g} ns")
+    return delay
 
 
 def settle_figures(text: str) -> dict:
-    records = {"sample": {}, "pair": [], "decision": {}}
+    records = {"sample": {}, "pair": [], "decision": {}, "steer": {}, "nearby": {}}
     stage = drift = None
     ended = False
     for line_number, line in enumerate(text.splitlines(), 1):
@@ -336,7 +348,7 @@ def settle_figures(text: str) -> dict:
         elif key == "drift" and drift is None:
             drift = [number(field, where) for field in fields[1:]]
         elif key == "sample" and len(fields) == 7:
-            if fields[1] not in SETTLE_KINDS or fields[1] in records["sample"]:
+            if fields[1] not in SETTLE_KINDS + tuple(NEARBY_KINDS) or fields[1] in records["sample"]:
                 raise BenchDataError(f"{where}: unexpected or repeated sample '{fields[1]}'")
             records["sample"][fields[1]] = [number(field, where) for field in fields[2:]]
         elif key == "decision" and len(fields) == 5:
@@ -347,6 +359,18 @@ def settle_figures(text: str) -> dict:
                 raise BenchDataError(f"{where}: decision {kind} moves dout by {fields[2]}, "
                                      f"expected {DECISION_KINDS[kind]}")
             records["decision"][kind] = [number(field, where) for field in fields[3:]]
+        elif key == "steer" and len(fields) == 4:
+            if fields[1] not in STEER_KINDS or fields[1] in records["steer"]:
+                raise BenchDataError(f"{where}: unexpected or repeated steering '{fields[1]}'")
+            records["steer"][fields[1]] = [number(field, where) for field in fields[2:]]
+        elif key == "nearby" and len(fields) == 6:
+            kind = fields[1]
+            if kind not in NEARBY_KINDS or kind in records["nearby"]:
+                raise BenchDataError(f"{where}: unexpected or repeated near-threshold sample '{kind}'")
+            if fields[2] != str(NEARBY_KINDS[kind][1]):
+                raise BenchDataError(f"{where}: {kind} expects dout to move by {fields[2]}, "
+                                     f"the schedule moves it by {NEARBY_KINDS[kind][1]}")
+            records["nearby"][kind] = [number(field, where) for field in fields[3:]]
         elif key == "pair" and len(fields) == 5:
             if fields[1] not in ("terminal", "junction"):
                 raise BenchDataError(f"{where}: unknown pair kind '{fields[1]}'")
@@ -360,7 +384,7 @@ def settle_figures(text: str) -> dict:
     if drift is None:
         raise BenchDataError("the 'drift' line is missing")
     check_drift(drift)
-    missing = [kind for kind in SETTLE_KINDS if kind not in records["sample"]]
+    missing = [kind for kind in SETTLE_KINDS + tuple(NEARBY_KINDS) if kind not in records["sample"]]
     if missing:
         raise BenchDataError(f"samples missing: {', '.join(missing)}")
     if not records["pair"]:
@@ -368,13 +392,20 @@ def settle_figures(text: str) -> dict:
     missing = [kind for kind in DECISION_KINDS if kind not in records["decision"]]
     if missing:
         raise BenchDataError(f"decision times missing: {', '.join(missing)}")
+    missing = [kind for kind in STEER_KINDS if kind not in records["steer"]]
+    if missing:
+        raise BenchDataError(f"steering times missing: {', '.join(missing)}")
+    missing = [kind for kind in NEARBY_KINDS if kind not in records["nearby"]]
+    if missing:
+        raise BenchDataError(f"near-threshold decisions missing: {', '.join(missing)}")
 
     vdd = stage[1]
     samples = {}
     for kind, (x, current_out, dout, g1, g2) in records["sample"].items():
         # The gap between g2 and g1 at the end of a 3.5 ns step is what the
-        # row measures, so the switch is checked on the settled samples only.
-        if not kind.startswith("step") and abs(g2 - g1) > MS_ON_LIMIT_V:
+        # row measures, so the switch is checked on the settled samples only;
+        # the near-threshold samples are steps too.
+        if not kind.startswith("step") and kind not in NEARBY_KINDS and abs(g2 - g1) > MS_ON_LIMIT_V:
             raise BenchDataError(f"sample {kind}: g2 is {1e3 * (g2 - g1):.2f} mV from g1 at the "
                                  f"end of track, MS is not on")
         samples[kind] = (-current_out, decision(dout, vdd, f"sample {kind}"))
@@ -392,15 +423,31 @@ def settle_figures(text: str) -> dict:
             raise BenchDataError(f"step {direction}: the output did not move")
         errors.append(100 * abs(step[0] - final[0]) / swing)
 
-    decisions = []
+    figures = {}
+    decisions, steering = [], []
     for kind, (edge, crossing) in records["decision"].items():
         if samples[kind][1] != (DECISION_KINDS[kind] > 0):
             raise BenchDataError(f"sample {kind}: dout moved the other way than its decision")
-        delay = (crossing - edge) * 1e9
-        if not 0 < delay < DECISION_WINDOW_NS:
-            raise BenchDataError(f"sample {kind}: dout crossed {delay:.3f} ns after phi, outside "
-                                 f"0 to {DECISION_WINDOW_NS:g} ns")
-        decisions.append(delay)
+        decisions.append(delay_ns(edge, crossing, f"sample {kind}: dout"))
+        figures[f"dout_ns_{kind}"] = decisions[-1]
+    for kind, (edge, crossing) in records["steer"].items():
+        steering.append(delay_ns(edge, crossing, f"sample {kind}: st"))
+        figures[f"steer_ns_{kind}"] = steering[-1]
+
+    # A wrong near-threshold decision is counted, not a broken run: dout and
+    # st then do not move and their measures keep the deck's preset 0.
+    wrong = 0
+    for kind, (edge, crossing, steer) in records["nearby"].items():
+        expected = NEARBY_KINDS[kind][0]
+        if samples[kind][1] != expected:
+            wrong += 1
+            continue
+        decisions.append(delay_ns(edge, crossing, f"sample {kind}: dout"))
+        figures[f"dout_ns_{kind}"] = decisions[-1]
+        if expected == 0:
+            steering.append(delay_ns(edge, steer, f"sample {kind}: st"))
+            figures[f"steer_ns_{kind}"] = steering[-1]
 
     stress = max(value for _, _, _, value in records["pair"])
-    return {"error_pct": max(errors), "stress_v": stress, "decision_ns": max(decisions)}
+    return {"error_pct": max(errors), "stress_v": stress, "decision_ns": max(decisions),
+            "steer_ns": max(steering), "decision_errors": wrong, **figures}

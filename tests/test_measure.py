@@ -17,8 +17,8 @@ import pytest
 
 from hubradix import measure
 from hubradix.measure import (BIAS_LINES, BenchDataError, DECISION_KINDS, DECISION_WINDOW_NS, DRIFT_LIMIT_V,
-                              LOGIC_MARGIN, LSB_LEVELS, MEMORY_KINDS, MIN_POINTS_HALF, MS_ON_LIMIT_V, SAT_DEVICES,
-                              SETTLE_KINDS, STATIC_INPUTS, TRANSFER_KINDS, memory_figures, settle_figures,
+                              LOGIC_MARGIN, LSB_LEVELS, MEMORY_KINDS, MIN_POINTS_HALF, MS_ON_LIMIT_V, NEARBY_KINDS,
+                              SAT_DEVICES, SETTLE_KINDS, STEER_KINDS, STATIC_INPUTS, TRANSFER_KINDS, memory_figures, settle_figures,
                               transfer_figures)
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -909,6 +909,8 @@ SETTLE_SAMPLES = {
     "step_down":  (0.05, 100.6, 0),
     "final_up":   (0.95, 300.0, 1),
     "final_down": (0.05, 100.0, 0),
+    "err_high":   (0.62, 200.0, 1),
+    "err_low":    (0.38, 250.0, 0),
 }
 # kind: falling phi at half swing, dout at 90 % of its swing (ns)
 DECISIONS = {
@@ -917,9 +919,21 @@ DECISIONS = {
     "final_up":   (80.025, 80.375),
     "final_down": (112.525, 112.725),
 }
+# kind: falling phi at half swing, st at half swing (ns)
+STEERS = {
+    "step_down":  (47.525, 47.825),
+    "final_down": (112.525, 112.625),
+}
+# kind: falling phi, dout at 90 % of its swing, st at half swing (ns); a
+# decision 1 leaves st still, so its steering time keeps the preset 0
+NEARBY = {
+    "err_high": (128.525, 128.775, 0.0),
+    "err_low":  (136.525, 136.825, 136.725),
+}
 PAIRS = [("terminal", "vbc", "iin", 0.41), ("junction", "0", "iout", -0.39),
          ("terminal", "phi1", "xdut.bot", 1.31)]
 SETTLED_KINDS = [kind for kind in SETTLE_KINDS if not kind.startswith("step")]
+ALL_SAMPLES   = list(SETTLE_KINDS) + list(NEARBY_KINDS)
 STEP_KINDS    = [kind for kind in SETTLE_KINDS if kind.startswith("step")]
 
 
@@ -935,18 +949,31 @@ def decision_line(kind: str, edge_ns: float, crossing_ns: float, change: int = N
     return f"decision {kind} {change} {edge_ns * 1e-9!r} {crossing_ns * 1e-9!r}"
 
 
+def steer_line(kind: str, edge_ns: float, crossing_ns: float) -> str:
+    return f"steer {kind} {edge_ns * 1e-9!r} {crossing_ns * 1e-9!r}"
+
+
+def nearby_line(kind: str, edge_ns: float, dout_ns: float, steer_ns: float, change: int = None) -> str:
+    change = NEARBY_KINDS[kind][1] if change is None else change
+    return f"nearby {kind} {change} {edge_ns * 1e-9!r} {dout_ns * 1e-9!r} {steer_ns * 1e-9!r}"
+
+
 def settle_text(samples: dict = None, pairs: list = None, stage: str = "stage 0.00016 1.2 3.5",
                 end: bool = True, extra: list = (), drift=STILL, decisions: dict = None,
-                **sample_fields) -> str:
+                steers: dict = None, nearby: dict = None, **sample_fields) -> str:
     samples = SETTLE_SAMPLES if samples is None else samples
     pairs = PAIRS if pairs is None else pairs
     decisions = DECISIONS if decisions is None else decisions
+    steers = STEERS if steers is None else steers
+    nearby = NEARBY if nearby is None else nearby
     lines = [stage] if stage else []
     if drift is not None:
         lines.append(" ".join(["drift"] + [repr(value) for value in drift]))
     for kind, values in samples.items():
         lines.append(sample_line(kind, *values, **sample_fields.get(kind, {})))
     lines += [decision_line(kind, *times) for kind, times in decisions.items()]
+    lines += [steer_line(kind, *times) for kind, times in steers.items()]
+    lines += [nearby_line(kind, *times) for kind, times in nearby.items()]
     lines += [f"pair {kind} {a} {b} {value!r}" for kind, a, b, value in pairs]
     if end:
         lines.append("end")
@@ -966,12 +993,24 @@ def with_sample(kind: str, current: float = None, half: int = None) -> dict:
 
 def test_settle_run_gives_its_figures():
     figures = settle_figures(SETTLE_CASE.read_text())
-    assert set(figures) == {"error_pct", "stress_v", "decision_ns"}
-    assert figures["stress_v"] == pytest.approx(1.60407)
-    # by hand from the up step: |-0.240896 - -0.240877| / |-0.240877 - -0.139677|
-    assert figures["error_pct"] == pytest.approx(100 * 0.019 / 101.200, rel=1e-3)
-    # final_down: 114.172 ns - 112.525 ns
+    kinds = ["step_up", "step_down", "final_up", "final_down", "err_high"]
+    assert set(figures) == ({"error_pct", "stress_v", "decision_ns", "steer_ns", "decision_errors",
+                             "steer_ns_step_down", "steer_ns_final_down"}
+                            | {f"dout_ns_{kind}" for kind in kinds})
+    assert figures["stress_v"] == pytest.approx(1.60429)
+    # by hand from the down step, the worse of the two:
+    # |-0.140153 - -0.140164| / |-0.140164 - -0.241035|, against the up
+    # step's |-0.240828 - -0.240832| / |-0.240832 - -0.139877|
+    assert figures["error_pct"] == pytest.approx(100 * 0.011 / 100.871, rel=1e-3)
+    assert figures["error_pct"] > 100 * 0.004 / 100.955
+    # final_down: 130.172 ns - 128.525 ns to dout, 129.888 ns - 128.525 ns to st
     assert figures["decision_ns"] == pytest.approx(1.647, abs=1e-6)
+    assert figures["steer_ns"] == pytest.approx(1.363, abs=1e-6)
+    # err_low held dout at 1.19993 V, decision 1 where 0 is right: its dout
+    # and st did not move and kept the deck's preset 0
+    assert figures["decision_errors"] == 1
+    # err_high: 16.8963 ns - 15.525 ns
+    assert figures["dout_ns_err_high"] == pytest.approx(1.3713, abs=1e-6)
 
 
 def test_settle_error_by_hand():
@@ -1007,7 +1046,7 @@ def test_stress_is_the_largest_pair(order):
 # Settle data checks
 # ===========================================================================
 
-@pytest.mark.parametrize("kind", SETTLE_KINDS)
+@pytest.mark.parametrize("kind", ALL_SAMPLES)
 def test_missing_sample_fails(kind):
     samples = {name: values for name, values in SETTLE_SAMPLES.items() if name != kind}
     with pytest.raises(BenchDataError, match=f"samples missing: {kind}"):
@@ -1178,10 +1217,11 @@ def first_crossing(time, signal, level: float, rising: bool) -> float:
 
 
 def test_decision_time_against_the_waveform():
-    # Second measurement of the tt case: phi1 and dout of the same run, written
-    # by wrdata around its largest decision (a falling dout), read by linear
-    # interpolation. dout at 10 % instead of 90 % of its swing would read
-    # 1.525 ns, 122 ps off; a factor of 2 or the other phi edge is further.
+    # Second measurement of the tt case: phi1, dout and st of the same run,
+    # written by wrdata around its largest decision (a falling dout), read by
+    # linear interpolation. dout at 10 % instead of 90 % of its swing would
+    # read about 0.12 ns earlier; a factor of 2 or the other phi edge is
+    # further.
     data = np.loadtxt(DOUT_CASE, comments="#")
     time, phi, dout = data[:, 0], data[:, 1], data[:, 3]
     vdd = 1.2
@@ -1189,6 +1229,20 @@ def test_decision_time_against_the_waveform():
     crossing = first_crossing(time, dout, 0.1 * vdd, rising=False)
     figure = settle_figures(SETTLE_CASE.read_text())["decision_ns"]
     assert (crossing - edge) * 1e9 == pytest.approx(figure, abs=0.005)
+
+
+def test_steering_time_against_the_waveform():
+    # The same run's st at half swing; st at 10 % or 90 % would read 0.03 to
+    # 0.1 ns off, dout in its place 0.28 ns
+    data = np.loadtxt(DOUT_CASE, comments="#")
+    time, phi, steer = data[:, 0], data[:, 1], data[:, 5]
+    vdd = 1.2
+    edge = first_crossing(time, phi, vdd / 2, rising=False)
+    crossing = first_crossing(time, steer, vdd / 2, rising=False)
+    figure = settle_figures(SETTLE_CASE.read_text())["steer_ns"]
+    assert (crossing - edge) * 1e9 == pytest.approx(figure, abs=0.005)
+    later = first_crossing(time, steer, 0.1 * vdd, rising=False)
+    assert (later - crossing) * 1e9 > 0.01
 
 
 def test_settle_data_after_end_fails():

@@ -372,13 +372,17 @@ def test_level_decks_echo_their_own_kinds(sizing):
 
 
 def test_settle_deck_samples_and_pairs(stage, sizing):
-    from hubradix.measure import DECISION_KINDS, SETTLE_KINDS
+    from hubradix.measure import DECISION_KINDS, NEARBY_KINDS, SETTLE_KINDS, STEER_KINDS
 
     deck = settle_deck(sizing, stage)
     kinds = re.findall(r'^echo "sample (\S+) ', deck, flags=re.MULTILINE)
-    assert sorted(kinds) == sorted(SETTLE_KINDS)
+    assert sorted(kinds) == sorted(SETTLE_KINDS + tuple(NEARBY_KINDS))
     echoed = re.findall(r'^echo "decision (\S+) (\S+) ', deck, flags=re.MULTILINE)
     assert dict(echoed) == {kind: str(change) for kind, change in DECISION_KINDS.items()}
+    echoed = re.findall(r'^echo "steer (\S+) ', deck, flags=re.MULTILINE)
+    assert echoed == list(STEER_KINDS)
+    echoed = re.findall(r'^echo "nearby (\S+) (\S+) ', deck, flags=re.MULTILINE)
+    assert dict(echoed) == {kind: str(move) for kind, (_, move) in NEARBY_KINDS.items()}
     echoed = re.findall(r'^echo "pair (\S+) (\S+) (\S+) ', deck, flags=re.MULTILINE)
     assert set(echoed) == {(kind, a, b) for _, a, b, kind in stress_pairs(stage)}
 
@@ -389,7 +393,8 @@ def test_settle_deck_times_the_decision_at_each_sampling_edge(stage, sizing):
 
     deck = settle_deck(sizing, stage)
     vdd = sizing["stage"]["vdd"]
-    changing = [sample for sample in settle_schedule(bias_radix(sizing)).samples if sample.change]
+    changing = [sample for sample in settle_schedule(bias_radix(sizing)).samples
+                if sample.change and not sample.kind.startswith("err")]
     assert [sample.kind for sample in changing] == ["step_up", "step_down", "final_up", "final_down"]
     phase = re.search(r"^vphi1 .*pwl\((.*)\)", deck, flags=re.MULTILINE).group(1).split()
     points = [(float(phase[k][:-1]), phase[k + 1]) for k in range(0, len(phase), 2)]
@@ -402,6 +407,65 @@ def test_settle_deck_times_the_decision_at_each_sampling_edge(stage, sizing):
         assert f"meas tran tp{index} when v(phi1)={0.5 * vdd} fall=1 {window}" in deck
         level, sense = (0.9 * vdd, "rise") if sample.change > 0 else (0.1 * vdd, "fall")
         assert f"meas tran td{index} when v(ddut)={level:.4g} {sense}=1 {window}" in deck
+
+
+def test_near_threshold_samples_follow_a_decision_0_of_the_preceding_stage(sizing):
+    from hubradix.measure import NEARBY_KINDS
+    from hubradix.netlist.schedule import ERROR_LEVELS, TRACK_NS, decided, settle_schedule
+
+    radix = bias_radix(sizing)
+    schedule = settle_schedule(radix)
+    samples = [sample.kind for sample in schedule.samples]
+    for kind, (expected, move) in NEARBY_KINDS.items():
+        sample = schedule.samples[samples.index(kind)]
+        assert sample.x == ERROR_LEVELS[kind] and decided(sample.x) == expected
+        # dout moves at the sample's own edge, so its decision time exists
+        assert sample.change == move
+        # the preceding stage samples at the end of its track window, at the
+        # start of the sample's slot, an input below mid-scale: decision 0
+        level = [value for time, value in schedule.steps if time <= sample.period_start_ns + TRACK_NS][-1]
+        assert level < 0.5
+        # its residue, 0.9 - r x, lands on the sample's level
+        assert 0.9 - radix * level == pytest.approx(sample.x)
+    # 0.38 and 0.62 lie 0.12 I_FS from mid-scale, past the threshold tolerance
+    assert sorted(ERROR_LEVELS.values()) == [0.38, 0.62]
+
+
+def test_first_sample_counts_as_no_change(sizing):
+    # a sample in the first slot has no slot before it and the decision held
+    # at the operating point is not known: it counts as no change, and not
+    # as a change from the decision of the run's last slot
+    from hubradix.netlist.schedule import build
+
+    radix = bias_radix(sizing)
+    low_first = build([(0.38, "first", 3.5), (0.95, "second", 3.5)], radix, start_slots=0)
+    assert [sample.change for sample in low_first.samples] == [0, 1]
+    high_first = build([(0.62, "first", 3.5), (0.05, "second", 3.5)], radix, start_slots=0)
+    assert [sample.change for sample in high_first.samples] == [0, -1]
+
+
+def test_settle_run_is_one_period_longer_with_the_near_threshold_samples(sizing):
+    # one start slot and two near-threshold slots where two start slots were:
+    # 124.5 ns before, read from the committed deck's .tran line
+    from hubradix.netlist.schedule import PERIOD_NS, settle_schedule
+
+    schedule = settle_schedule(bias_radix(sizing))
+    assert schedule.stop_ns == pytest.approx(124.5 + PERIOD_NS)
+
+
+def test_near_threshold_measures_are_preset_and_may_fail(stage, sizing):
+    # a wrong decision leaves dout and st still, so each of their measures
+    # is preset to 0 and listed in the bench's may_fail, and nothing else is
+    deck = settle_deck(sizing, stage)
+    measured = re.findall(r"^meas tran (e[ds]\d+) ", deck, flags=re.MULTILINE)
+    preset = re.findall(r"^let (e[ds]\d+) = 0$", deck, flags=re.MULTILINE)
+    assert measured and set(measured) <= set(preset)
+    for name in measured:
+        assert deck.index(f"let {name} = 0") < deck.index(f"meas tran {name} ")
+    with (ROOT / "signoff" / "stage.toml").open("rb") as handle:
+        config = tomllib.load(handle)
+    settle = [entry for entry in config["bench"] if entry["name"] == "settle"][0]
+    assert sorted(settle["may_fail"]) == sorted(measured)
 
 
 @pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..measure import DECISION_WINDOW_NS
 from . import SizingError, render
-from .schedule import memory_schedule, settle_schedule, transfer_schedule
+from .schedule import ERROR_LEVELS, memory_schedule, settle_schedule, transfer_schedule
 
 MOS_SECTION = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss", "sf": "mos_sf", "fs": "mos_fs"}
 
@@ -221,4 +221,4 @@ def settle_deck(sizing: dict, netlist_text: str, header: str = "", track_ns: flo
                   bias_radix=bias_radix(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
                   samples=schedule.samples, stop_ns=schedule.stop_ns, pairs=pairs,
-                  track_ns=track_ns, window_ns=DECISION_WINDOW_NS))
+                  track_ns=track_ns, window_ns=DECISION_WINDOW_NS, error_kinds=tuple(ERROR_LEVELS)))

@@ -64,14 +64,30 @@ def decided(x: float) -> int:
     return int(x >= 0.5)
 
 
+def preceding_zero(x: float, radix: float, fold_top: float = 0.9) -> float:
+    # the preceding stage decides 0, so its reference returns into the input
+    # node at its next track start, while the stage under test decides
+    return (fold_top - x) / radix
+
+
+# samples whose preceding stage decides 0, with their input levels
+ERROR_LEVELS = {"err_high": 0.62, "err_low": 0.38}
+
+
 def pulse(points: list, start: float, width: float):
     points += [(start, 0.0), (start + EDGE_NS, 1.0), (start + width, 1.0), (start + width + EDGE_NS, 0.0)]
 
 
-def build(slots: list, radix: float) -> Schedule:
+def preceding_level(x: float, kind: str, radix: float) -> float:
+    if kind in ERROR_LEVELS:
+        return preceding_zero(x, radix)
+    return preceding_input(x, radix)
+
+
+def build(slots: list, radix: float, start_slots: int = START_SLOTS) -> Schedule:
     """slots: (x, kind, track window of the stage under test) per sample."""
     schedule = Schedule()
-    slots = ([(slots[0][0], "start", TRACK_NS)] * START_SLOTS + list(slots)
+    slots = ([(slots[0][0], "start", TRACK_NS)] * start_slots + list(slots)
              + [(slots[-1][0], "end", TRACK_NS)] * END_SLOTS)
 
     # A slot is one period: the preceding and load stages track first
@@ -88,7 +104,7 @@ def build(slots: list, radix: float) -> Schedule:
 
     schedule.phase1 = [(0.0, 0.0)]
     schedule.phase2 = []
-    level = preceding_input(slots[0][0], radix)
+    level = preceding_level(slots[0][0], slots[0][1], radix)
     schedule.steps = [(0.0, level)]
     for index, (x, kind, track) in enumerate(slots):
         start = starts[index]
@@ -101,14 +117,18 @@ def build(slots: list, radix: float) -> Schedule:
         # The input moves while the preceding stage holds, one slot ahead.
         if index + 1 < len(slots):
             change = start + TRACK_NS + GAP_NS + 1.0
-            new = preceding_input(slots[index + 1][0], radix)
+            new = preceding_level(slots[index + 1][0], slots[index + 1][1], radix)
             schedule.steps += [(change, level), (change + 0.1, new)]
             level = new
 
         if kind not in ("start", "end"):
             edge = start + TRACK_NS + GAP_NS + track
             following = starts[index + 1]
-            change = decided(x) - decided(slots[index - 1][0])
+            # The decision held at the operating point is not known (every
+            # stage holds whatever its held gate settled to), so a sample in
+            # the first slot counts as no change.
+            previous = slots[index - 1][0] if index > 0 else x
+            change = decided(x) - decided(previous)
             schedule.samples.append(Sample(x, kind, edge - PROBE_NS, following + TRACK_NS - PROBE_NS,
                                            start, following, edge, change))
     return schedule
@@ -141,9 +161,18 @@ def settle_schedule(radix: float, track_ns: float = TRACK_NS) -> Schedule:
     # the step and final samples are followed by one of the same level; the
     # input would otherwise move under the held gate. Each final sample
     # follows a sample of the other level, as its step does.
-    slots = [(low, "init_up", track_ns), (high, "step_up", track_ns), (high, "init_down", track_ns),
+    # The near-threshold samples come first, each after a decision 0 of the
+    # preceding stage and after a decision of the other kind, so that dout
+    # moves: one start slot at the low level sets a decision 0, which the
+    # operating point does not (every stage holds whatever its held gate
+    # settled to there). They take the place of the second start slot, whose
+    # start-up current only the supply figure of the transfer bench has to
+    # wait for, so the run is one period longer.
+    slots = [(low, "start", track_ns), (ERROR_LEVELS["err_high"], "err_high", track_ns),
+             (ERROR_LEVELS["err_low"], "err_low", track_ns),
+             (low, "init_up", track_ns), (high, "step_up", track_ns), (high, "init_down", track_ns),
              (high, "hold", track_ns), (low, "step_down", track_ns), (low, "hold", track_ns),
              (high, "final_up", FINAL_NS), (high, "hold", track_ns), (low, "final_down", FINAL_NS)]
-    schedule = build(slots, radix)
+    schedule = build(slots, radix, start_slots=0)
     schedule.samples = [sample for sample in schedule.samples if sample.kind != "hold"]
     return schedule
