@@ -330,6 +330,20 @@ def delay_ns(edge: float, crossing: float, what: str) -> float:
     return delay
 
 
+def keep(table: dict, fields: list, kinds, what: str, where: str, moves: dict = None):
+    # fields: key, kind, [the move of dout that the schedule expects,] numbers
+    kind = fields[1]
+    if kind not in kinds or kind in table:
+        raise BenchDataError(f"{where}: unexpected or repeated {what} '{kind}'")
+    values = fields[2:]
+    if moves is not None:
+        if values[0] != str(moves[kind]):
+            raise BenchDataError(f"{where}: {what} {kind} moves dout by {values[0]}, "
+                                 f"expected {moves[kind]}")
+        values = values[1:]
+    table[kind] = [number(field, where) for field in values]
+
+
 def settle_figures(text: str) -> dict:
     records = {"sample": {}, "pair": [], "decision": {}, "steer": {}, "nearby": {}}
     stage = drift = None
@@ -348,29 +362,14 @@ def settle_figures(text: str) -> dict:
         elif key == "drift" and drift is None:
             drift = [number(field, where) for field in fields[1:]]
         elif key == "sample" and len(fields) == 7:
-            if fields[1] not in SETTLE_KINDS + tuple(NEARBY_KINDS) or fields[1] in records["sample"]:
-                raise BenchDataError(f"{where}: unexpected or repeated sample '{fields[1]}'")
-            records["sample"][fields[1]] = [number(field, where) for field in fields[2:]]
+            keep(records["sample"], fields, SETTLE_KINDS + tuple(NEARBY_KINDS), "sample", where)
         elif key == "decision" and len(fields) == 5:
-            kind = fields[1]
-            if kind not in DECISION_KINDS or kind in records["decision"]:
-                raise BenchDataError(f"{where}: unexpected or repeated decision '{kind}'")
-            if fields[2] != str(DECISION_KINDS[kind]):
-                raise BenchDataError(f"{where}: decision {kind} moves dout by {fields[2]}, "
-                                     f"expected {DECISION_KINDS[kind]}")
-            records["decision"][kind] = [number(field, where) for field in fields[3:]]
+            keep(records["decision"], fields, DECISION_KINDS, "decision", where, DECISION_KINDS)
         elif key == "steer" and len(fields) == 4:
-            if fields[1] not in STEER_KINDS or fields[1] in records["steer"]:
-                raise BenchDataError(f"{where}: unexpected or repeated steering '{fields[1]}'")
-            records["steer"][fields[1]] = [number(field, where) for field in fields[2:]]
+            keep(records["steer"], fields, STEER_KINDS, "steering", where)
         elif key == "nearby" and len(fields) == 6:
-            kind = fields[1]
-            if kind not in NEARBY_KINDS or kind in records["nearby"]:
-                raise BenchDataError(f"{where}: unexpected or repeated near-threshold sample '{kind}'")
-            if fields[2] != str(NEARBY_KINDS[kind][1]):
-                raise BenchDataError(f"{where}: {kind} expects dout to move by {fields[2]}, "
-                                     f"the schedule moves it by {NEARBY_KINDS[kind][1]}")
-            records["nearby"][kind] = [number(field, where) for field in fields[3:]]
+            moves = {kind: move for kind, (_, move) in NEARBY_KINDS.items()}
+            keep(records["nearby"], fields, NEARBY_KINDS, "near-threshold sample", where, moves)
         elif key == "pair" and len(fields) == 5:
             if fields[1] not in ("terminal", "junction"):
                 raise BenchDataError(f"{where}: unknown pair kind '{fields[1]}'")

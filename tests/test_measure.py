@@ -1245,6 +1245,112 @@ def test_steering_time_against_the_waveform():
     assert (later - crossing) * 1e9 > 0.01
 
 
+# ===========================================================================
+# Near-threshold decisions and steering times
+# ===========================================================================
+
+def test_right_near_threshold_decisions_count_no_error():
+    figures = settle_figures(settle_text())
+    assert figures["decision_errors"] == 0
+    # err_low: 136.825 - 136.525 ns to dout, 136.725 - 136.525 ns to st
+    assert figures["dout_ns_err_low"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["steer_ns_err_low"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["dout_ns_err_high"] == pytest.approx(0.25, abs=1e-9)
+    assert "steer_ns_err_high" not in figures
+    # the largest dout time is step_down's 0.4 ns, the largest steering time
+    # step_down's 0.3 ns
+    assert figures["decision_ns"] == pytest.approx(0.4, abs=1e-9)
+    assert figures["steer_ns"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_late_near_threshold_decision_is_the_largest():
+    nearby = dict(NEARBY)
+    nearby["err_low"] = (136.525, 137.525, 137.325)
+    figures = settle_figures(settle_text(nearby=nearby))
+    assert figures["decision_ns"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["steer_ns"] == pytest.approx(0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("wrong", [["err_high"], ["err_low"], ["err_high", "err_low"]])
+def test_wrong_near_threshold_decisions_are_counted(wrong):
+    samples = dict(SETTLE_SAMPLES)
+    nearby = dict(NEARBY)
+    for kind in wrong:
+        x, current, half = samples[kind]
+        samples[kind] = (x, current, 1 - half)
+        # dout and st did not move: the deck's preset 0 stands
+        nearby[kind] = (nearby[kind][0], 0.0, 0.0)
+    figures = settle_figures(settle_text(samples, nearby=nearby))
+    assert figures["decision_errors"] == len(wrong)
+    for kind in wrong:
+        assert f"dout_ns_{kind}" not in figures
+
+
+@pytest.mark.parametrize("kind", list(NEARBY_KINDS))
+def test_right_near_threshold_decision_without_dout_time_fails(kind):
+    nearby = dict(NEARBY)
+    nearby[kind] = (nearby[kind][0], 0.0, nearby[kind][2])
+    with pytest.raises(BenchDataError, match=f"sample {kind}: dout crossed"):
+        settle_figures(settle_text(nearby=nearby))
+
+
+def test_right_decision_0_without_steering_time_fails():
+    nearby = dict(NEARBY)
+    nearby["err_low"] = NEARBY["err_low"][:2] + (0.0,)
+    with pytest.raises(BenchDataError, match="sample err_low: st crossed"):
+        settle_figures(settle_text(nearby=nearby))
+
+
+def test_steering_just_inside_and_past_the_window():
+    steers = dict(STEERS)
+    edge = STEERS["final_down"][0]
+    steers["final_down"] = (edge, edge + DECISION_WINDOW_NS - 0.001)
+    assert settle_figures(settle_text(steers=steers))["steer_ns"] == pytest.approx(2.999, abs=1e-6)
+    steers["final_down"] = (edge, edge + DECISION_WINDOW_NS + 0.001)
+    with pytest.raises(BenchDataError, match="sample final_down: st crossed"):
+        settle_figures(settle_text(steers=steers))
+
+
+@pytest.mark.parametrize("order", ["largest first", "largest last"])
+def test_steering_time_is_the_largest(order):
+    late, early = (47.525, 48.525), (112.525, 112.725)
+    steers = {"step_down": late, "final_down": early}
+    if order == "largest last":
+        steers = {"step_down": (47.525, 47.725), "final_down": (112.525, 113.525)}
+    nearby = dict(NEARBY)
+    nearby["err_low"] = (136.525, 136.825, 136.625)
+    assert settle_figures(settle_text(steers=steers, nearby=nearby))["steer_ns"] == \
+        pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("kind", list(STEER_KINDS))
+def test_missing_steering_line_fails(kind):
+    steers = {name: times for name, times in STEERS.items() if name != kind}
+    with pytest.raises(BenchDataError, match=f"steering times missing: {kind}"):
+        settle_figures(settle_text(steers=steers))
+
+
+@pytest.mark.parametrize("kind", list(NEARBY_KINDS))
+def test_missing_near_threshold_line_fails(kind):
+    nearby = {name: times for name, times in NEARBY.items() if name != kind}
+    with pytest.raises(BenchDataError, match=f"near-threshold decisions missing: {kind}"):
+        settle_figures(settle_text(nearby=nearby))
+
+
+def test_near_threshold_line_with_the_other_move_fails():
+    text = settle_text().replace("nearby err_low -1", "nearby err_low 1")
+    with pytest.raises(BenchDataError, match="near-threshold sample err_low moves dout by 1, expected -1"):
+        settle_figures(text)
+
+
+@pytest.mark.parametrize("line", ["steer step_up 1e-9 2e-9", "steer final_down 1e-9",
+                                  "nearby err_mid 1 1e-9 2e-9 0", "nearby err_low -1 1e-9 2e-9",
+                                  "nearby err_low -1 1e-9 x 0"])
+def test_garbled_steering_or_nearby_line_fails(line):
+    with pytest.raises(BenchDataError):
+        settle_figures(settle_text().replace("end\n", f"{line}\nend\n"))
+
+
 def test_settle_data_after_end_fails():
     with pytest.raises(BenchDataError, match="after the end marker"):
         settle_figures(settle_text(extra=["pair terminal vbc iin 0.4"]))
