@@ -422,7 +422,7 @@ The repairs of the nonlinearity after extraction found the cases below.
 The comparator's input was moved off `g1`, because the decision raced the
 preceding stage's return to track (row P1). One reviewer who got only the
 requirements and the changed plan reported Q1 to Q5; the first change it
-reviewed (the preamplifier on the held gate `g2`) failed in a schematic
+read (the preamplifier on the held gate `g2`) failed in a schematic
 probe (Q6), so the plan moved the comparator onto its own sampled inputs,
 which a second reviewer read (S1 to S4). Rows D1 to D3 are findings of the
 project's own runs of that plan (2026-12-21, "cm_stage: first hand sizing",

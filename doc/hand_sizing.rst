@@ -639,8 +639,8 @@ fs        0.042        1                1.640       1.340       1.613
 The settling figures differ from those of section 8.1 (0.012 to 0.085 %)
 because the steps now follow the near-threshold samples instead of a start
 slot; all lie below half the row's limit. The run of the tt corner took
-286 s of ngspice time (24490 iterations, 5599 accepted time points); the
-cost table of "hub-radix sign-off cost and simulator tolerances" gives the
+286 s by ngspice's own count (24490 iterations, 5599 accepted time points);
+the cost table of "hub-radix sign-off cost and simulator tolerances" gives the
 committed bench's figures.
 
 9.2  Comparator with its own samples (not taken)

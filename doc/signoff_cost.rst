@@ -436,7 +436,8 @@ decision held at the operating point is not known.
 
 On the extracted committed stage (``signoff sim signoff/stage.toml
 settle``, 2026-12-21, with other runs beside it) the bench took the
-iterations below, against the committed deck run at the same time.
+iterations and elapsed seconds (ngspice's 'rusage all') below, against the
+committed deck run at the same time.
 
 ========  =====================  =====================
 corner    committed deck         with the samples
@@ -445,11 +446,17 @@ tt        22739 it., 302 s       24490 it., 286 s
 ss_hot    20548 it., 272 s       22486 it., 293 s
 ========  =====================  =====================
 
-The iterations grew by 8 and 9 %, and the user time of the seven corners
-with the samples was 286 to 332 s. The spec group runs the bench at seven
+The iterations grew by 8 and 9 %, and the elapsed time of the seven
+corners with the samples was 286 to 332 s a run. The spec group runs the bench at seven
 corners and the switch fault again at seven, so at about 20 s a run the
 two groups take about 5 CPU-minutes more, and the switch fault's wall
 time, set by its slowest corner, about half a minute more. CI was 59.4
 minutes in the clean-clone run of 04a2774, within a minute of its limit,
 so the near-threshold samples were not given a slot of their own beyond
-this one; CI prints its wall time at the end of every run.
+this one. The clean-clone CI run of 9dd7d7b (2026-12-21, the first with
+these samples, nothing else running on the machine) took 44.1 minutes:
+the spec group 1098 s and 126.8 CPU-minutes, the faults 1410 s and
+100.1 CPU-minutes, and the settle bench 266 to 321 s a run; the cost table
+"Cost of the sign-off benches" is written from that run. The 59.4 minutes
+of 04a2774 are therefore not this machine's figure for a run alone; what
+else ran beside it was not recorded.
