@@ -489,10 +489,10 @@ section 9). The stage as committed still compares `g1` directly.
      - minor
      - Saturation and drain match are rows, never checks that void a run.
      - rows `saturation`, `saturation_ends`, `drain_match` and
-       `drain_match_ends`; in the clean-clone CI run of 04fbb90
-       (2026-12-21, read from its run folders, the run stopped before its
-       end) the mirror_wide fault printed a gain of 2.17 to 2.22 at the six
-       corners that had finished.
+       `drain_match_ends`; in the clean-clone CI run of 9dd7d7b
+       (2026-12-21, read from its run folders) the mirror_wide fault printed
+       a gain of 2.17 to 2.22 at all seven corners and failed the gain
+       row.
    * - Q6
      - A schematic probe with the preamplifier on `g2`: memory 1.0 to
        1.5 LSB, settling 1.6 to 2.5 %, the threshold 0.047 I_FS apart after
@@ -559,7 +559,7 @@ section 9). The stage as committed still compares `g1` directly.
        entering on the axis, `vss` above and beside both hold nodes, and no
        clock or bootstrap wire over them. At 50 fF a hold node takes 29 mV
        per femtofarad of boosted-gate coupling, so the two couplings must
-       agree within about 0.04 fF.
+       agree within about 0.03 fF.
      - not covered yet: the comparator issue goes on; the extracted
        coupling of the boosted gate to each hold node is the figure to hold.
    * - D2
@@ -575,10 +575,12 @@ section 9). The stage as committed still compares `g1` directly.
      - the stress row stays open with the committed figures.
    * - D3
      - A static preamplifier with diode loads on the present 17 uA tail has
-       a gain-bandwidth of about 2 GHz (probe at tt: gain 2.52 with a
-       337 ps time constant, gain 1.72 with 283 ps), so a gain of 2.3
-       needs about 0.2 ns and four time constants about 0.8 ns, on top of a
-       steering time that is already 1.8 ns at ss 85 C after extraction.
+       a gain-bandwidth of 1.0 to 1.4 GHz with the latch's 2 um / 0.5 um
+       pair as load (probe at tt: gain 2.52 with a 337 ps time constant,
+       gain 1.72 with 283 ps), so a gain of 2.3 needs about 0.3 ns and four
+       time constants about 1.2 ns (0.7 ns with a 1 um / 0.3 um latch
+       pair), on top of a steering time that is already 1.8 ns at ss 85 C
+       after extraction.
      - serious
      - The preamplifier's current, gain and latch input size are traded
        against the supply row in the sizing engine.

@@ -658,7 +658,9 @@ point, because the hold nodes have no DC path; without it the first
 period lifted the preamplifier outputs to 1.77 V at ss 0 C.
 
 The preamplifier was sized in an own DC and AC probe at tt (`vbc` replica,
-latch inputs as load), in which the tail carries 17 uA:
+latch inputs as load), in which the tail carries 17 uA. The rows marked
+"diodes" kept the smallest cross-coupled pair (0.15 um / 0.5 um) beside the
+diode loads; the first row has none.
 
 ==========================  =====  ===============
 loads (um / um)             gain   time constant
@@ -671,32 +673,37 @@ loads (um / um)             gain   time constant
 1 / 0.5, latch pair 1/0.3   2.52   197 ps
 ==========================  =====  ===============
 
-Gain times bandwidth stays near 2 GHz on this tail current, so a gain of
-2.3, which keeps the latch's share of the threshold spread where it is
-("hub-radix architecture", section 2.4), needs about 0.2 ns, and four time
-constants about 0.8 ns. With loads of 1 um the preamplifier's output common
+Gain times bandwidth is 1.0 to 1.4 GHz on this tail current with the
+latch's 2 um / 0.5 um pair as load, and 2.0 GHz with a 1 um / 0.3 um pair.
+A gain of 2.3, which keeps the latch's share of the threshold spread where
+it is ("hub-radix architecture", section 2.4), then needs a time constant
+of about 0.3 ns (0.18 ns with the smaller latch pair), and four time
+constants 1.2 ns (0.7 ns). With loads of 1 um the preamplifier's output common
 mode fell to 0.55 V and the latch took about 0.65 ns from its clock to
 `st`, so 2 um loads were drawn, with the latch clock as before (0.08 ns
 after the switches open at tt on the schematic): the four time constants of
 the plan were not met (design review, row D3).
 
-On the schematic (settle bench with the near-threshold samples at tt,
-ss 85 C, ss 0 C and ff 85 C) the stage met every row tried: settling 0.029,
+On the schematic (an earlier form of the settle bench, with the
+near-threshold samples at its end, at tt, ss 85 C, ss 0 C and ff 85 C) the
+stage met every row tried: settling 0.029,
 0.003, 0.024 and 0.058 %, no wrong decision, `dout` 0.81, 1.06, 1.22 and
 0.61 ns, stress 1.52, 1.52, 1.53 and 1.50 V. The committed comparator on
-the same schematic benches took 0.53, 0.68, 0.68 and 0.44 ns to `dout`.
+the schematic settle bench without those samples took 0.53, 0.68, 0.68 and
+0.44 ns to `dout`.
 
 After extraction the boosted gate coupled 2.51 fF into `gc` and 1.37 fF
 into `tc`. In the settle deck at tt the sampling edge pulled `gc` from
 0.570 to 0.364 V and `tc` from 0.582 to 0.418 V, 43 mV apart, which is
-0.47 I_FS; the preamplifier's tail lost most of its current with the
-common mode, and the latch took 1.5 ns from its clock. The spec group
+0.47 I_FS; the preamplifier's current fell with the common mode (its
+outputs rose by about 60 mV), and the latch took about 1.4 ns from its
+clock to `st`. The spec group
 (``signoff run --only drc,lvs,pex,spec``, stopped before its end) gave a
 gain of 1.568 to 1.592 and a supply of 0.584 to 0.595 mA, but a
 nonlinearity of 0.552 % at ss 85 C, no figures at ss 0 C (a fit level at
 0.41 I_FS still moving at the end of track), memory figures of 0.455 LSB at
-tt and 0.912 LSB at ss 85 C, and decision times of 1.3 to 1.8 ns at the
-ff corners. With the switches and capacitors moved beside MS and `gc`,
+tt and 0.912 LSB at ss 85 C, and largest decision times of 1.6 and 1.8 ns
+at the ff corners. With the switches and capacitors moved beside MS and `gc`,
 `tc` routed as a pair, the extraction gave 3.02 fF from `gb` to `gc`,
 1.34 fF to `tc`, 2.53 fF from the top plate to `tc` and 1.33 fF from
 `hold` to `gc`; that version was not simulated. The single routing channel
@@ -704,7 +711,7 @@ cannot give the two hold nodes equal coupling, so the front end needs its
 own mirror-symmetric drawing, with `vss` around both hold nodes and `gb`
 entering on the axis (design review, row D1). At 50 fF a hold node moves
 29 mV per femtofarad of coupling to `gb`, so the two couplings must agree
-within about 0.04 fF for an offset of 1 mV (0.011 I_FS).
+within about 0.03 fF for an offset of 1 mV (0.011 I_FS).
 
 9.3  Stress: driven stack nodes (not taken)
 -------------------------------------------
@@ -717,10 +724,11 @@ device at the output and its stack node `ln3` driven as the inverse of
 pull `lp1` and `lp2` low with the upper PMOS off, and series PMOS of 1 um.
 On the schematic at tt the largest pair fell from 1.52 V (`dly1`) to 1.37 V
 (`pg` against the top plate, and `qb` against the supply). After
-extraction (spec group, 2026-12-21, memory bench not run) the stress
+extraction (spec group, 2026-12-21, stopped before the memory bench had
+finished) the stress
 figure was 1.45 to 1.50 V at the seven corners against 1.56 to 1.63 V, but
 `dly1` against the supply was again the largest pair (1.50 V at ss 0 C),
-the supply current rose to 0.594 to 0.5985 mA (ff 0 C, 1.5 uA from the
+the supply current rose to 0.591 to 0.5985 mA (ff 0 C, 1.5 uA from the
 row), the nonlinearity at ss 0 C to 0.375 %, the settling error to
 0.050 to 0.112 %, and the steering time at ss 85 C to 1.89 ns. The input of
 0.38 I_FS still decided 1 at every corner. The variant was not taken
