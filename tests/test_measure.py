@@ -18,7 +18,7 @@ import pytest
 from hubradix import measure
 from hubradix.measure import (BIAS_LINES, BenchDataError, DECISION_KINDS, DECISION_WINDOW_NS, DRIFT_LIMIT_V,
                               LOGIC_MARGIN, LSB_LEVELS, MEMORY_KINDS, MIN_POINTS_HALF, MS_ON_LIMIT_V, NEARBY_KINDS,
-                              SAT_DEVICES, SETTLE_KINDS, STEER_KINDS, STATIC_INPUTS, TRANSFER_KINDS, memory_figures, settle_figures,
+                              SAT_DEVICES, SETTLE_KINDS, STATIC_INPUTS, TRANSFER_KINDS, memory_figures, settle_figures,
                               transfer_figures)
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -1177,16 +1177,27 @@ def test_decision_time_window(delay, passes):
             settle_figures(settle_text(decisions=decisions))
 
 
-@pytest.mark.parametrize("kind", list(DECISIONS))
-def test_missing_decision_time_fails(kind):
-    decisions = {other: times for other, times in DECISIONS.items() if other != kind}
-    with pytest.raises(BenchDataError, match=f"decision times missing: {kind}"):
-        settle_figures(settle_text(decisions=decisions))
+# timed records of the settle data: settle_text keyword, its default table,
+# the line writer and the words of the error when one is missing or repeated
+TIMED = {"decisions": (DECISIONS, decision_line, "decision times missing", "decision"),
+         "steers":    (STEERS, steer_line, "steering times missing", "steering"),
+         "nearby":    (NEARBY, nearby_line, "near-threshold decisions missing", "near-threshold sample")}
+TIMED_KINDS = [(keyword, kind) for keyword, (table, *_) in TIMED.items() for kind in table]
 
 
-def test_repeated_decision_time_fails():
-    line = decision_line("step_up", *DECISIONS["step_up"])
-    with pytest.raises(BenchDataError, match="unexpected or repeated decision"):
+@pytest.mark.parametrize("keyword, kind", TIMED_KINDS)
+def test_missing_timed_line_fails(keyword, kind):
+    table, _, missing, _ = TIMED[keyword]
+    kept = {other: times for other, times in table.items() if other != kind}
+    with pytest.raises(BenchDataError, match=f"{missing}: {kind}"):
+        settle_figures(settle_text(**{keyword: kept}))
+
+
+@pytest.mark.parametrize("keyword, kind", TIMED_KINDS)
+def test_repeated_timed_line_fails(keyword, kind):
+    table, line_of, _, what = TIMED[keyword]
+    line = line_of(kind, *table[kind])
+    with pytest.raises(BenchDataError, match=f"unexpected or repeated {what} '{kind}'"):
         settle_figures(settle_text(extra=[]).replace("end\n", f"{line}\nend\n"))
 
 
@@ -1321,20 +1332,6 @@ def test_steering_time_is_the_largest(order):
     nearby["err_low"] = (136.525, 136.825, 136.625)
     assert settle_figures(settle_text(steers=steers, nearby=nearby))["steer_ns"] == \
         pytest.approx(1.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("kind", list(STEER_KINDS))
-def test_missing_steering_line_fails(kind):
-    steers = {name: times for name, times in STEERS.items() if name != kind}
-    with pytest.raises(BenchDataError, match=f"steering times missing: {kind}"):
-        settle_figures(settle_text(steers=steers))
-
-
-@pytest.mark.parametrize("kind", list(NEARBY_KINDS))
-def test_missing_near_threshold_line_fails(kind):
-    nearby = {name: times for name, times in NEARBY.items() if name != kind}
-    with pytest.raises(BenchDataError, match=f"near-threshold decisions missing: {kind}"):
-        settle_figures(settle_text(nearby=nearby))
 
 
 def test_near_threshold_line_with_the_other_move_fails():

@@ -389,12 +389,12 @@ def test_settle_deck_samples_and_pairs(stage, sizing):
 
 def test_settle_deck_times_the_decision_at_each_sampling_edge(stage, sizing):
     from hubradix.measure import DECISION_WINDOW_NS
-    from hubradix.netlist.schedule import EDGE_NS, settle_schedule
+    from hubradix.netlist.schedule import EDGE_NS, ERROR_LEVELS, settle_schedule
 
     deck = settle_deck(sizing, stage)
     vdd = sizing["stage"]["vdd"]
     changing = [sample for sample in settle_schedule(bias_radix(sizing)).samples
-                if sample.change and not sample.kind.startswith("err")]
+                if sample.change and sample.kind not in ERROR_LEVELS]
     assert [sample.kind for sample in changing] == ["step_up", "step_down", "final_up", "final_down"]
     phase = re.search(r"^vphi1 .*pwl\((.*)\)", deck, flags=re.MULTILINE).group(1).split()
     points = [(float(phase[k][:-1]), phase[k + 1]) for k in range(0, len(phase), 2)]

@@ -52,10 +52,13 @@ class Schedule:
 # Building blocks
 # ===========================================================================
 
-def preceding_input(x: float, radix: float, fold_top: float = 0.9) -> float:
+def preceding_input(x: float, radix: float, fold_top: float = 0.9, decision: int = None) -> float:
     # Pick the decision half of the preceding stage so that its residue lands
-    # on x, keeping its own input inside or just outside 0 to 1.
-    if decided(x):
+    # on x, keeping its own input inside or just outside 0 to 1, unless the
+    # preceding stage's decision is given.
+    if decision is None:
+        decision = 1 - decided(x)
+    if decision == 0:
         return (fold_top - x) / radix
     return (fold_top + radix / 2 - x) / radix
 
@@ -64,13 +67,9 @@ def decided(x: float) -> int:
     return int(x >= 0.5)
 
 
-def preceding_zero(x: float, radix: float, fold_top: float = 0.9) -> float:
-    # the preceding stage decides 0, so its reference returns into the input
-    # node at its next track start, while the stage under test decides
-    return (fold_top - x) / radix
-
-
-# samples whose preceding stage decides 0, with their input levels
+# samples whose preceding stage decides 0, so that its reference returns
+# into the input node at its next track start while the stage under test
+# decides, with their input levels
 ERROR_LEVELS = {"err_high": 0.62, "err_low": 0.38}
 
 
@@ -79,9 +78,7 @@ def pulse(points: list, start: float, width: float):
 
 
 def preceding_level(x: float, kind: str, radix: float) -> float:
-    if kind in ERROR_LEVELS:
-        return preceding_zero(x, radix)
-    return preceding_input(x, radix)
+    return preceding_input(x, radix, decision=0 if kind in ERROR_LEVELS else None)
 
 
 def build(slots: list, radix: float, start_slots: int = START_SLOTS) -> Schedule:
