@@ -426,7 +426,8 @@ read (the preamplifier on the held gate `g2`) failed in a schematic
 probe (Q6), so the plan moved the comparator onto its own sampled inputs,
 which a second reviewer read (S1 to S4). Rows D1 to D3 are findings of the
 project's own runs of that plan (2026-12-21, "cm_stage: first hand sizing",
-section 9). The stage as committed still compares `g1` directly.
+section 9), rows D4 to D7 those of the next day (sections 9.4 and 9.5). The
+stage as committed still compares `g1` directly.
 
 .. list-table::
    :header-rows: 1
@@ -585,3 +586,59 @@ section 9). The stage as committed still compares `g1` directly.
      - The preamplifier's current, gain and latch input size are traded
        against the supply row in the sizing engine.
      - not covered yet: the sizing engine issue.
+   * - D4
+     - A mirror-symmetric comparator (front end, preamplifier and latch
+       drawn about one axis in both rows, `gc` and `tc` on the track of
+       `g2`) matched the extracted couplings of the two hold nodes to
+       0.001 fF, and its near-threshold decisions were right at every
+       corner with wider latch devices. But the sampling edge moved both
+       hold nodes down by 65 to 140 mV together, which took the
+       preamplifier's tail out of saturation at ff 85 C (gain 0.2 to 0.8 at
+       the latch clock against 1.5 in track); diode loads of 2 um put the
+       latch inputs near 0.62 V, where the latch took 0.85 to 1.08 ns to
+       half swing at tt (0.44 ns in the committed stage); the variants that
+       decided right missed the settling row at ff 85 C (0.455 and
+       0.535 %), the memory row (0.54 to 1.15 LSB) and, with a 1 um switch,
+       the supply row (0.609 mA).
+     - fatal for those sizes
+     - The hold nodes need a common-mode kick well under the preamplifier's
+       headroom at ff 85 C (a larger hold capacitance or a kick that is
+       cancelled), the latch inputs a common mode that gives it overdrive,
+       and the supply budget for both; the comparator's sizes go to the
+       sizing engine with these as constraints.
+     - not covered yet: the comparator issue goes on; the figures are in
+       section 9.5 of the hand-sizing report.
+   * - D5
+     - The committed preamplifier's cross-coupled loads (8 um diodes with
+       4 um cross pair) on the held inputs did not leave the previous hold
+       state within the track: at the latch clock its outputs stood 30 to
+       61 mV the wrong way, and every input of 0.62 I_FS decided 0.
+     - fatal for that load
+     - A preamplifier on sampled inputs keeps diode loads, as the plan says
+       (architecture, section 2.4).
+     - the probe of section 9.5.
+   * - D6
+     - The stress figure was set by wiring, not by the devices: `dly1`
+       coupled 5.9 fF to `phib` and 5.9 fF to `hold`, both falling when
+       `phi` rises, through stubs side by side and end to end across the
+       channel, while its own driver was switching.
+     - serious
+     - Clock-buffer, hold-gate, latch-stack and precharge stubs two slot
+       pitches apart, no shared slot for `dly1` and `hold`, and the hold
+       gate's `phi` device at its output: 1.33 to 1.38 V after extraction.
+       In a probe with further changes a 4 um / 0.5 um PMOS capacitor on
+       `dly1` brought its pairs to 1.30 to 1.32 V; it adds to the load whose
+       delay sets the latch clock, which row D7 found to matter, and that
+       delay was not measured.
+     - the stress row, open with the new figures.
+   * - D7
+     - After the changes of row D6 the latch clock fires 0.1 ns earlier
+       (0.30 against 0.40 ns after the sampling edge at tt), most likely
+       because `dly1` carries less load, and the input of 0.38 I_FS decides
+       right at six corners; only ss 85 C still decides 1 (row P1). Another
+       layout of the same circuit decided it wrongly at every corner.
+     - serious
+     - Taken as a finding, not as the fix: the clock now fires 0.06 ns after
+       the boosted gate is below 0.3 V at tt, so `g1` is still recovering
+       from the channel charge of MS when the latch starts.
+     - the decision_errors row, open at ss 85 C.

@@ -596,8 +596,8 @@ listed with each open row in ``signoff/pending``.
 9  Near-threshold decisions and the comparator with its own samples
 ====================================================================
 
-9.1  Near-threshold decisions of the committed stage
-----------------------------------------------------
+9.1  Near-threshold decisions before the changes of section 9.4
+----------------------------------------------------------------
 
 The settle bench now starts with two near-threshold samples, 0.62 and
 0.38 I_FS, each reached after a decision 0 of the preceding stage, so that
@@ -733,3 +733,154 @@ row), the nonlinearity at ss 0 C to 0.375 %, the settling error to
 0.050 to 0.112 %, and the steering time at ss 85 C to 1.89 ns. The input of
 0.38 I_FS still decided 1 at every corner. The variant was not taken
 (design review, row D2).
+
+9.4  Stress: spaced clock-buffer stubs and the hold gate turned round
+---------------------------------------------------------------------
+
+The committed extraction showed where the largest pair came from: `dly1`
+had 20.7 fF of wiring, 5.9 fF of it to `phib` and 5.9 fF to `hold`, which
+both fall when `phi` rises while the inverter that drives `dly1` is itself
+switching. The coupling ran through stubs of the clock buffers standing side
+by side at one slot pitch and through stubs of the two rows meeting end to
+end in one slot. Three changes were made:
+
+- The tiles of MIN2, MIN3, MHN2, MLN1A, MLN1B, MLN2A, MLN2B, MLN3A and MLN3B
+  in the NMOS row and of MIP2, MIP3, MHP2, MLP1A, MLP1B, MLP2A, MLP2B, MCR1
+  and MCR2 in the PMOS row draw their stubs two slot pitches apart (the
+  placement table's `spaced`).
+- The stubs of `dly1` and `hold` share no slot with a stub of another net
+  in the other row (`alone`).
+- The hold gate's PMOS pair is turned round, so that the `phi` device is at
+  the output and the `dly1` device holds `nh` at the supply across the
+  edge, and its `dly1` NMOS is 0.5 um wide (it only keeps `hold` low
+  between the falling `phi` and the falling `dly1`).
+
+Own probes of the settle deck cut at 27 ns on each extraction gave, for the
+largest pair at tt and ss 0 C: 1.604 and 1.630 V committed, 1.513 and
+1.537 V with the buffer stubs spaced, 1.406 and 1.427 V (now the latch
+output `outp` above the supply) with the hold gate turned round as well,
+and 1.358 and 1.383 V with the latch stubs spaced and `dly1` and `hold`
+alone in their slots. Other layouts of the same circuit scattered the
+figure between 1.36 and 1.43 V, because each moved other nets in the
+channel. Spacing only the three buffer PMOS tiles kept the channel order of
+the first sign-off but gave 1.36 to 1.41 V, a nonlinearity of 0.496 % at
+ss 85 C and a wrong decision at 0.38 I_FS at every corner (spec group of
+2026-12-22 01:20, stopped in its memory bench), so the layout taken is the
+one above. It puts the reference switch MRO over the latch, whose stubs
+then hold `iout` above `tail` and `x2`, so `iout` lies above `nm` and `iin`
+(tracks 9, 5 and 8); the test of the channel order of the first sign-off
+lists that as a miss.
+
+``signoff run --only drc,lvs,pex,spec`` of this layout (2026-12-22 01:36,
+the state committed with it) met every row that the first sign-off met and
+gave the figures below; decision errors count the near-threshold inputs
+that decided wrongly, and `dout` and `st` are the largest decision and
+steering times of the settle bench.
+
+========  ======  ========  ======  ========  ======  ======  =========  ======  ======
+corner    gain    nonlin    idd     settle    memory  stress  decision   dout    st
+                  (%)       (mA)    (%)       (LSB)   (V)     errors     (ns)    (ns)
+========  ======  ========  ======  ========  ======  ======  =========  ======  ======
+tt        1.572   0.114     0.579   0.054     0.113   1.359   0          1.697   1.452
+ss_hot    1.569   0.111     0.575   0.051     0.226   1.363   1          1.834   1.515
+ss_cold   1.568   0.086     0.579   0.048     0.133   1.384   0          2.406   2.093
+ff_hot    1.578   0.201     0.580   0.106     0.123   1.334   0          1.401   1.218
+ff_cold   1.578   0.138     0.582   0.011     0.099   1.346   0          1.244   1.061
+sf        1.571   0.080     0.580   0.050     0.116   1.348   0          1.694   1.467
+fs        1.575   0.141     0.579   0.070     0.115   1.367   0          1.708   1.450
+========  ======  ========  ======  ========  ======  ======  =========  ======  ======
+
+The least saturation margin is that of MCD at ff 85 C in the memory bench,
+1.3 mV (3.9 mV in section 8.1), and the largest drain difference 7.8 mV.
+The settling figures scatter with the extraction's node order (0.091 and
+0.038 % at ff 85 C and ff 0 C in an earlier run of the same layout).
+
+The stress figure fell from 1.56 to 1.63 V to 1.33 to 1.38 V, still over
+the row's 1.32 V: `dly1` against the supply is the largest pair at six
+corners (`dly1` dips 0.13 to 0.18 V below ground when `phi` rises), and the
+latch's `x1` against its tail at ss 0 C (1.384 V). The supply current fell
+by 4 to 11 uA against section 8.1 and the nonlinearity to 0.08 to 0.20 %
+(0.17 to 0.34 % there); the cause of either was not separated. The latch
+clock now fires 0.1 ns earlier (0.30 against 0.40 ns after the falling
+`phi` at tt, in probes of this layout and of the committed one), most
+likely because `dly1` carries less load and less coupling, and the input
+of 0.38 I_FS decides right at every corner but ss 85 C (design review,
+rows D6 and D7). The decision at that input moves with the layout: the
+layout that kept the first channel order decided it wrongly at every
+corner.
+
+9.5  Comparator with its own samples, mirrored front end (not taken)
+--------------------------------------------------------------------
+
+Row D1 asked for a front end drawn as a mirror image, so the layout
+generator was given, in a work copy of 2026-12-22 that is not committed,
+mirrored tiles (the source and drain strips of a one-finger device swapped
+and its stubs mirrored about the body centre), a mirrored group drawn about
+one axis in the NMOS row and about the same axis in the PMOS row, quiet
+nets that share the lowest track where their spans leave room, a track with
+a quiet net carrying no other net, no clock on the track beside a net of a
+differential pair, and the stubs of a sampling switch two slot pitches
+apart. The comparator group ran MKT, MKC2, MAP2, MAT2, MCN1, MCI1, MON5 and
+MCT2 mirrored, then MCT1, MON6, MCI2, MCN2, MAT1, MAP1, MKC1 and MKG (both
+tails split in two halves), with MAL2, MCR3, MCR1, MOP5 and MCP1 mirrored
+above them about the same axis. `gc` and `tc` shared the track of `g2`,
+`pa1` and `pa2` the next, `x1` and `x2` the one above, with `vss` over all
+of them. DRC and LVS passed. The extraction then gave equal couplings to
+the two hold nodes: 1.0194 and 1.0187 fF from `gb` in the first drawing,
+0.4518 fF to each with the switch stubs spaced; 4.33 fF from `pa1` to `x2`
+and from `pa2` to `x1`; 3.75 and 3.78 fF from `clkc` to `outn` and `outp`.
+Row D1's matching was met in the drawing. The stage's rows were not.
+
+The runs below are ``signoff run --only drc,lvs,pex,spec`` on each work
+copy (2026-12-21 23:44 to 2026-12-22 00:40), and own probes of the settle
+deck cut at 27 ns with the waveforms of both hold nodes, the preamplifier
+outputs and the latch.
+
+=========  ==============================  ==========  ============  ===========  ============  ==========
+variant    sizes that differ               decisions   settle (%)    memory       supply (mA)   nonlin (%)
+                                           wrong                     (LSB)
+=========  ==============================  ==========  ============  ===========  ============  ==========
+1          MKG 0.3, MKC 1/0.5, MAP 2/0.5,  1 (ff 85),  0.036 to      0.44 to      0.585 to      0.245 to
+           MAL 2/0.5, no MAX               ss void     0.209         1.32         0.598         0.419
+2          MKG 0.5, MKC 2/0.5, MAP 2/0.5,  all 0.62    (probe only)
+           MAL 8/0.5 with MAX 4/0.5        decide 0
+5          MKG 0.5, MKC 2/0.5, MAP 4/0.5,  0           0.072 to      0.60 to      0.589 to      0.177 to
+           MCI 4/0.5, MCT 2 x 4 um                     0.455         1.15         0.599         0.373
+7          as 5 with MKG 1.0, MKC 1/0.5    0           0.125 to      0.54 to      0.590 to      0.186 to
+                                                       0.535         1.14         0.609         0.324
+=========  ==============================  ==========  ============  ===========  ============  ==========
+
+Widths and lengths are in um; the latch sizes not named are those of the
+committed stage. "ss void": the settle bench printed nothing at ss 85 C and
+ss 0 C, because a near-threshold `dout` took longer than the bench's 3 ns
+window (2.5 to 2.9 ns already on full-scale steps). What the probes showed:
+
+- The sampling edge moved both hold nodes down together by 140 mV in
+  variant 1, 65 mV with the switch stubs spaced and 100 to 116 mV with the
+  1 um switch. At ff 85 C `g1` sits near 0.50 V, so the preamplifier's tail
+  left saturation: its gain at the latch clock fell to 0.2 to 0.8 from 1.5
+  in track, and the latch's own offset decided.
+- The held difference came out 0 to 4.8 mV above the tracked one,
+  varying with the input. It formed while the switches were still on,
+  when the boosted gate first rose by 150 mV and fell, and not at the
+  bench's ideal `vth` source: a 2 kOhm, 200 fF `vth` line gave the same
+  offset (4.2 and 2.4 mV).
+- The latch took 0.85 to 1.08 ns from its clock to half swing at tt against
+  0.44 ns in the committed stage, whose preamplifier holds its outputs at
+  0.74 to 0.80 V; diode loads of 2 um hold them near 0.62 V, where the
+  latch's input pair (2 um / 0.5 um) has little overdrive. Doubling the
+  input pair and the latch tail gained 0.3 to 0.5 ns in the probes, and
+  variant 5, which has them, drew 6 to 11 uA more than the committed stage.
+- With the cross-coupled loads of the committed preamplifier on the held
+  inputs (variant 2) the preamplifier had not left its previous hold state
+  at the end of track: its outputs stood 30 to 61 mV the wrong way at the
+  latch clock at every corner.
+- Memory rose to 0.44 to 1.32 LSB and stayed there when the switch was
+  made twice as fast (variants 5 and 7), so the slow settling of the hold
+  node through its switch is not its cause. The quiet tracks of the
+  comparator had moved the `vss` shield off the track right above `g2`,
+  and the extraction of variant 1 coupled `g2` to `nm` by 7.91 fF and to
+  `gb` by 0.88 fF against 6.87 and 0.54 fF in the committed stage; which of
+  these moves the held output was not separated.
+
+The second attempt is not taken (design review, rows D4 and D5).

@@ -319,6 +319,9 @@ DECISION_WINDOW_NS = 3.0       # the settle deck looks for dout this long after 
 # near-threshold samples after a decision 0 of the preceding stage: the
 # decision each must give and the move of dout that the schedule expects
 NEARBY_KINDS       = {"err_high": (1, 1), "err_low": (0, -1)}
+# the near-threshold sample right before another: where it held the same
+# decision, dout of the later one has no move to time
+NEARBY_AFTER       = {"err_low": "err_high"}
 STEER_KINDS        = ("step_down", "final_down")
 
 
@@ -441,8 +444,15 @@ def settle_figures(text: str) -> dict:
         if samples[kind][1] != expected:
             wrong += 1
             continue
-        decisions.append(delay_ns(edge, crossing, f"sample {kind}: dout"))
-        figures[f"dout_ns_{kind}"] = decisions[-1]
+        before = NEARBY_AFTER.get(kind)
+        if before is not None and samples[before][1] == samples[kind][1]:
+            # the sample before decided wrongly, so dout holds and its
+            # measure keeps the deck's preset 0
+            if crossing != 0:
+                raise BenchDataError(f"sample {kind}: dout crossed though the decision of {before} held")
+        else:
+            decisions.append(delay_ns(edge, crossing, f"sample {kind}: dout"))
+            figures[f"dout_ns_{kind}"] = decisions[-1]
         if expected == 0:
             steering.append(delay_ns(edge, steer, f"sample {kind}: st"))
             figures[f"steer_ns_{kind}"] = steering[-1]

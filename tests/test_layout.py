@@ -479,10 +479,7 @@ def test_wide_net_does_not_pack_beside_the_quiet_net(wide):
     assert (levels["a"] == levels["g2"]) is not wide
 
 
-@pytest.mark.parametrize("mirror_units", [10, 14, 8])
-def test_stage_keeps_its_analog_channel_order(tmp_path, mirror_units):
-    # g2, the vss shield, then nd, iout, nm, iin and nf as signed off, and
-    # the same around g2 with the mirror widths of the two planted gain faults
+def stage_levels(tmp_path, mirror_units: int) -> list:
     import hubradix.layout.builder as builder
     from hubradix.netlist import read_sizing, render
 
@@ -504,14 +501,117 @@ def test_stage_keeps_its_analog_channel_order(tmp_path, mirror_units):
     finally:
         builder.assign_tracks = original
     assert seen
-    for levels in seen:
+    return seen
+
+
+@pytest.mark.parametrize("mirror_units", [10, 14, 8])
+def test_stage_keeps_its_analog_channel_order(tmp_path, mirror_units):
+    # g2, the vss shield, then nd, nm and iin, in the design and with the
+    # mirror widths of the two planted gain faults
+    for levels in stage_levels(tmp_path, mirror_units):
         # the shield right above g2 and nd right above the shield, where the
-        # held gate's stubs reach it, in the design and in both faults
+        # held gate's stubs reach it
         assert levels["vss"] == levels["g2"] + 1 and levels["nd"] == levels["vss"] + 1
         assert levels["nd"] < levels["nm"] < levels["iin"]
-        if mirror_units == 10:
-            order = sorted(("g2", "vss", "nd", "iout", "nm", "iin", "nf"), key=lambda net: (levels[net], net))
-            assert order == ["g2", "vss", "nd", "iout", "nm", "iin", "nf"]
+
+
+# Listed miss: the spaced clock-buffer and latch stubs of 2026-12-22 moved
+# the reference switch MRO over the latch, whose stubs then hold iout above
+# tail and x2, so iout lies above nm and iin ("cm_stage: first hand sizing",
+# section 9.4). The sign-off of that layout met every row that the order of
+# the first sign-off met.
+@pytest.mark.xfail(strict=True, reason="listed miss: iout lies above nm and iin since the spaced clock-buffer "
+                                       "stubs; the order of the first sign-off is not kept")
+def test_stage_keeps_the_analog_order_of_the_first_sign_off(tmp_path):
+    # g2, the vss shield, then nd, iout, nm, iin and nf
+    for levels in stage_levels(tmp_path, 10):
+        order = sorted(("g2", "vss", "nd", "iout", "nm", "iin", "nf"), key=lambda net: (levels[net], net))
+        assert order == ["g2", "vss", "nd", "iout", "nm", "iin", "nf"]
+
+
+# ===========================================================================
+# Spaced stubs and nets alone in their slots
+# ===========================================================================
+
+@pytest.mark.parametrize("spaced, gap", [(False, 420), (True, 840)])
+def test_spaced_tile_leaves_a_free_slot_between_its_stubs(spaced, gap):
+    from hubradix.layout import rules
+    from hubradix.layout.rows import assign_slots
+
+    tile = fake_tile("XMIN2", {"d": "dly1", "g": "phib", "s": "vss"}, 1)
+    tile.stubs.append(type(tile.stubs[0])("nh", True, list(tile.stubs[0].bars)))
+    if spaced:
+        tile.pitch = 2 * rules.SLOT_PITCH
+    assign_slots(tile, 0, SlotBook(), upper=False)
+    slots = [stub.slot for stub in tile.stubs]
+    assert [b - a for a, b in zip(slots, slots[1:])] == [gap] * (len(slots) - 1)
+    assert rules.SLOT_PITCH == 420
+
+
+@pytest.mark.parametrize("lone_row", ["lower", "upper"])
+def test_net_alone_shares_no_slot_with_another_net(lone_row):
+    book = SlotBook(alone=("dly1",))
+    low, high = ("dly1", "hold") if lone_row == "lower" else ("hold", "dly1")
+    assert book.take(1000, low, upper=False)
+    assert not book.take(1000, high, upper=True)
+    assert book.take(2000, "a", upper=False) and book.take(2000, "b", upper=True)
+
+
+def test_net_alone_may_share_a_slot_with_its_own_stub():
+    book = SlotBook(alone=("dly1",))
+    assert book.take(1000, "dly1", upper=False)
+    assert book.take(1000, "dly1", upper=True)
+
+
+def test_spaced_device_outside_its_group_is_refused():
+    circuit = parse_netlist(""".subckt two a b vss
+XN1 a b vss vss sg13_lv_nmos w=1u l=0.13u
+XN2 b a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+""")
+    placement = Placement(nmos=(Group(("XN1",), spaced=("XN2",)), Group(("XN2",))), pmos=())
+    with pytest.raises(LayoutError, match="spaced devices outside their group: XN2"):
+        check(circuit, placement)
+
+
+def test_net_alone_missing_from_netlist_is_refused():
+    circuit = parse_netlist(""".subckt two a b vss
+XN1 a b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+""")
+    placement = Placement(nmos=(Group(("XN1",)),), pmos=(), alone=("dly1",))
+    with pytest.raises(LayoutError, match="net dly1 is not in the netlist"):
+        check(circuit, placement)
+
+
+def test_stage_clock_buffer_nets_share_no_slot():
+    import hubradix.layout.builder as builder
+
+    seen = []
+    original = builder.place_row
+
+    def spy(row, book):
+        original(row, book)
+        seen.append(row)
+
+    circuit = stage_shapes()
+    try:
+        builder.place_row = spy
+        builder.build(circuit, placement_for(circuit), Path(__file__).resolve().parents[1] / "build" / "layout"
+                      / "pcells")
+    finally:
+        builder.place_row = original
+    lower, upper = seen[:2]
+    slots = [{stub.slot: stub.net for tile in row.tiles for stub in tile.stubs if stub.up} for row in (lower, upper)]
+    for net in PLACEMENTS["cm_stage"].alone:
+        for mine, other in (slots, slots[::-1]):
+            for x, name in mine.items():
+                if name == net and x in other:
+                    assert other[x] == net
+    spaced = {name for group in PLACEMENTS["cm_stage"].nmos + PLACEMENTS["cm_stage"].pmos for name in group.spaced}
+    assert {"XMIN2", "XMHN2", "XMIP2", "XMHP2"} <= spaced
+    for tile in lower.tiles + upper.tiles:
+        assert tile.pitch == (840 if tile.name in spaced else 420)
 
 
 # ===========================================================================

@@ -1291,10 +1291,36 @@ def test_wrong_near_threshold_decisions_are_counted(wrong):
         samples[kind] = (x, current, 1 - half)
         # dout and st did not move: the deck's preset 0 stands
         nearby[kind] = (nearby[kind][0], 0.0, 0.0)
+    if wrong == ["err_high"]:
+        # after a wrong decision 0 the right decision 0 leaves dout still
+        nearby["err_low"] = (NEARBY["err_low"][0], 0.0, NEARBY["err_low"][2])
     figures = settle_figures(settle_text(samples, nearby=nearby))
     assert figures["decision_errors"] == len(wrong)
     for kind in wrong:
         assert f"dout_ns_{kind}" not in figures
+
+
+def test_right_decision_after_a_wrong_one_has_no_dout_time():
+    # err_high decided 0, so the right decision 0 of err_low leaves dout
+    # where it was; st still falls
+    samples = dict(SETTLE_SAMPLES)
+    x, current, half = samples["err_high"]
+    samples["err_high"] = (x, current, 0)
+    nearby = {"err_high": (NEARBY["err_high"][0], 0.0, 0.0),
+              "err_low": (NEARBY["err_low"][0], 0.0, NEARBY["err_low"][2])}
+    figures = settle_figures(settle_text(samples, nearby=nearby))
+    assert figures["decision_errors"] == 1
+    assert "dout_ns_err_low" not in figures and "dout_ns_err_high" not in figures
+    assert figures["steer_ns_err_low"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_dout_move_after_a_held_decision_fails():
+    samples = dict(SETTLE_SAMPLES)
+    x, current, half = samples["err_high"]
+    samples["err_high"] = (x, current, 0)
+    nearby = {"err_high": (NEARBY["err_high"][0], 0.0, 0.0), "err_low": NEARBY["err_low"]}
+    with pytest.raises(BenchDataError, match="sample err_low: dout crossed though the decision of err_high held"):
+        settle_figures(settle_text(samples, nearby=nearby))
 
 
 @pytest.mark.parametrize("kind", list(NEARBY_KINDS))

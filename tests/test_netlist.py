@@ -257,6 +257,18 @@ def test_stage_named_devices_carry_sizing(stage, sizing):
     assert "XMS" in lines and matched >= 2
 
 
+def test_hold_gate_keeps_dly1_off_its_falling_output(stage, sizing):
+    # hold = nor(phi, dly1): the phi PMOS at the output, the dly1 PMOS at the
+    # supply holding nh, and the dly1 NMOS at the small logic size
+    lines = {fields[0]: fields for fields in device_lines(stage)}
+    assert lines["XMHP1"][1:5] == ["hold", "phi", "nh", "vdd"]
+    assert lines["XMHP2"][1:5] == ["nh", "dly1", "vdd", "vdd"]
+    assert lines["XMHN2"][1:4] == ["hold", "dly1", "vss"]
+    small, large = sizing["device"]["LN"], sizing["device"]["HN"]
+    assert f"w={um(small['w'])}" in lines["XMHN2"] and f"w={um(large['w'])}" in lines["XMHN1"]
+    assert small["w"] < large["w"]
+
+
 def test_every_device_line_has_terminals_and_kit_model(stage):
     lines = device_lines(stage)
     assert lines

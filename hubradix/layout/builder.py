@@ -31,7 +31,7 @@ def build(circuit: Circuit, placement: Placement, cache: Path | None = None) -> 
         channel_nets.update(device.nets.values())
     add_feeds(lower, upper, channel_nets)
 
-    book = SlotBook(placement.shields, placement.quiet)
+    book = SlotBook(placement.shields, placement.quiet, placement.alone)
     place_row(lower, book)
     place_row(upper, book)
 

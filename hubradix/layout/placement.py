@@ -12,6 +12,7 @@ class Group:
     devices: tuple
     well: str = ""             # n-well net of a PMOS group
     matched: bool = False      # identical tiles with one stub pattern
+    spaced: tuple = ()         # devices whose stubs stand two slot pitches apart
 
 
 @dataclass(frozen=True)
@@ -27,6 +28,7 @@ class Placement:
     wide: tuple = ()           # nets that carry the stage current, on wide tracks
     shields: tuple = ()        # static net on the track right above the quiet ones
     order: tuple = ()          # nets that go ahead of the others, lowest first
+    alone: tuple = ()          # nets whose stubs share no slot with a stub of the other row
 
 
 # ===========================================================================
@@ -54,9 +56,17 @@ def names(prefix: str, count: int) -> list:
 # interdigitated diode and mirror units and the switch to the bootstrap, so
 # that iin, g2 and gb stay short. The fold source sits above the mirror, and
 # the bootstrap well and both capacitors at the right end.
+#
+# The clock buffers, the hold gate, the SR latch and NAND stacks and the
+# latch's precharge of outn and outp draw their stubs two slot pitches
+# apart, and the stubs of dly1 and hold share no slot with the other row:
+# with stubs side by side and end to end, the falling phib and hold kicked
+# dly1 to -0.4 V at every track start and the stack nodes 0.15 V past the
+# rails ("cm_stage: first hand sizing", section 9.4).
 CM_STAGE = Placement(
     nmos=(Group(names("XMIN", 3) + ["XMHN1", "XMHN2", "XMLN1A", "XMLN1B", "XMLN2A", "XMLN2B",
-                                    "XMLN3A", "XMLN3B", "XMON1", "XMON2", "XMON5", "XMON6"]),
+                                    "XMLN3A", "XMLN3B", "XMON1", "XMON2", "XMON5", "XMON6"],
+                spaced=("XMIN2", "XMIN3", "XMHN2", "XMLN1A", "XMLN1B", "XMLN2A", "XMLN2B", "XMLN3A", "XMLN3B")),
           Group(("XMCM", "XMCT", "XMCN1", "XMCN2", "XMCI2", "XMCI1", "XMAT", "XMAP2", "XMAP1",
                  "XMCD")),
           Group(("MIRROR",), matched=True),
@@ -65,7 +75,8 @@ CM_STAGE = Placement(
                                     "XMLP3A", "XMLP3B", "XMOP1", "XMOP2", "XMOP5", "XMOP6", "XMCP1", "XMCP2"]
                 + names("XMCR", 4) + ["XMAX2", "XMAL2", "XMAL1", "XMAX1", "XMRD", "XMRO", "XMRC", "XMR", "XMF", "XMFC",
                                        "XMBM"],
-                well="vdd"),
+                well="vdd", spaced=("XMIP2", "XMIP3", "XMHP2", "XMLP1A", "XMLP1B", "XMLP2A", "XMLP2B",
+                                    "XMCR1", "XMCR2")),
           Group(("XMBC", "XMBT", "XMBU"), well="top")),
     caps=("XCB", "XCH"),
     labels=("g2", "gb"),
@@ -74,7 +85,8 @@ CM_STAGE = Placement(
     pairs=(("pa1", "pa2"), ("x1", "x2"), ("outn", "outp"), ("sn", "rn"), ("q", "qb")),
     wide=("iin", "iout", "nd", "nm", "nf", "nr", "ref"),
     shields=("vss",),
-    order=("nd", "iout", "nm", "iin", "nf"))
+    order=("nd", "iout", "nm", "iin", "nf"),
+    alone=("dly1", "hold"))
 
 PLACEMENTS = {
     "cm_stage": CM_STAGE,
@@ -169,6 +181,11 @@ def check(circuit: Circuit, placement: Placement):
             raise LayoutError(f"{where}: {name} is not a cap_cmim")
         placed.append(name)
 
+    for group in tuple(placement.nmos) + tuple(placement.pmos):
+        strays = [name for name in group.spaced if name not in group.devices]
+        if strays:
+            raise LayoutError(f"{where}: spaced devices outside their group: {', '.join(strays)}")
+
     doubles = sorted({name for name in placed if placed.count(name) > 1})
     if doubles:
         raise LayoutError(f"{where}: placed twice: {', '.join(doubles)}")
@@ -178,7 +195,7 @@ def check(circuit: Circuit, placement: Placement):
 
     paired = [net for pair in placement.pairs for net in pair] + list(placement.wide)
     for net in (tuple(placement.labels) + tuple(placement.quiet) + tuple(placement.clocks) + tuple(paired)
-                + tuple(placement.shields) + tuple(placement.order)):
+                + tuple(placement.shields) + tuple(placement.order) + tuple(placement.alone)):
         if net not in nets:
             raise LayoutError(f"{where}: net {net} is not in the netlist")
     if placement.nmos and placement.substrate not in nets:

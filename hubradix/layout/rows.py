@@ -95,9 +95,13 @@ def mos_variant(device) -> pcells.Variant:
 
 def build_rows(circuit: Circuit, placement: Placement, cells: dict) -> tuple:
     def tiles_of(group, rail):
-        return [plan_mos(circuit.device(name), cells[mos_variant(circuit.device(name))], rail,
-                         placement.wide)
-                for name in group.devices]
+        tiles = [plan_mos(circuit.device(name), cells[mos_variant(circuit.device(name))], rail,
+                          placement.wide)
+                 for name in group.devices]
+        for tile in tiles:
+            if tile.name in group.spaced:
+                tile.pitch = 2 * rules.SLOT_PITCH
+        return tiles
 
     lower = Row(False, [Segment(placement.substrate, [], False)])
     for group in placement.nmos:
@@ -204,11 +208,12 @@ class SlotBook:
     # one x, which is allowed when the lower net's track can lie below the
     # upper net's. Those orderings must stay acyclic.
 
-    def __init__(self, shields: tuple = (), quiet: tuple = ()):
+    def __init__(self, shields: tuple = (), quiet: tuple = (), alone: tuple = ()):
         self.used = ({}, {})          # lower, upper: stub x -> net
         self.below = {}               # net -> nets whose tracks must lie above it
         self.shields = set(shields)   # may lie above the quiet nets only
         self.quiet = set(quiet)
+        self.alone = set(alone)       # nets that share no slot with the other row
 
     def reaches(self, start: str, goal: str) -> bool:
         stack, seen = [start], set()
@@ -230,6 +235,8 @@ class SlotBook:
         if near and near != [x]:
             return False
         other = self.used[0 if upper else 1].get(x)
+        if other is not None and other != net and {net, other} & self.alone:
+            return False
         if other is not None and other != net:
             low, high = (other, net) if upper else (net, other)
             if self.reaches(high, low):
@@ -258,7 +265,7 @@ def assign_slots(tile: Tile, left: int, book: SlotBook, upper: bool):
         while stub.up and not book.take(x, stub.net, upper):
             x = book.next_try(x, upper)
         stub.slot = x
-        x += rules.SLOT_PITCH
+        x += tile.pitch
 
 
 def place_row(row: Row, book: SlotBook):

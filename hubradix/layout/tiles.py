@@ -33,6 +33,7 @@ class Tile:
     bars: dict = field(default_factory=dict)    # terminal -> (y0, y1)
     strips_down: tuple = ()                    # terminals whose strips run to the rail
     x: int = 0             # absolute x of the frame origin
+    pitch: int = rules.SLOT_PITCH   # between the tile's own stubs
 
     @property
     def left(self) -> int:
