@@ -771,35 +771,36 @@ then hold `iout` above `tail` and `x2`, so `iout` lies above `nm` and `iin`
 (tracks 9, 5 and 8); the test of the channel order of the first sign-off
 lists that as a miss.
 
-``signoff run --only drc,lvs,pex,spec`` of this layout (2026-12-22 01:36,
-the state committed with it) met every row that the first sign-off met and
-gave the figures below; decision errors count the near-threshold inputs
-that decided wrongly, and `dout` and `st` are the largest decision and
-steering times of the settle bench.
+The CI run of the commit that made this change (clean clone of 7afa495,
+2026-12-22, 45.5 min) met every row that the first sign-off met, caught
+the four planted faults, and gave the figures below; decision errors count
+the near-threshold inputs that decided wrongly, and `dout` and `st` are
+the largest decision and steering times of the settle bench.
 
 ========  ======  ========  ======  ========  ======  ======  =========  ======  ======
 corner    gain    nonlin    idd     settle    memory  stress  decision   dout    st
                   (%)       (mA)    (%)       (LSB)   (V)     errors     (ns)    (ns)
 ========  ======  ========  ======  ========  ======  ======  =========  ======  ======
-tt        1.572   0.114     0.579   0.054     0.113   1.359   0          1.697   1.452
-ss_hot    1.569   0.111     0.575   0.051     0.226   1.363   1          1.834   1.515
-ss_cold   1.568   0.086     0.579   0.048     0.133   1.384   0          2.406   2.093
-ff_hot    1.578   0.201     0.580   0.106     0.123   1.334   0          1.401   1.218
-ff_cold   1.578   0.138     0.582   0.011     0.099   1.346   0          1.244   1.061
-sf        1.571   0.080     0.580   0.050     0.116   1.348   0          1.694   1.467
-fs        1.575   0.141     0.579   0.070     0.115   1.367   0          1.708   1.450
+tt        1.573   0.111     0.579   0.027     0.112   1.358   0          1.697   1.452
+ss_hot    1.569   0.115     0.575   0.074     0.227   1.363   1          1.834   1.515
+ss_cold   1.568   0.084     0.578   0.087     0.139   1.384   0          2.406   2.093
+ff_hot    1.578   0.203     0.580   0.102     0.123   1.333   0          1.402   1.218
+ff_cold   1.578   0.136     0.582   0.029     0.093   1.346   0          1.244   1.060
+sf        1.571   0.078     0.579   0.029     0.121   1.348   0          1.694   1.467
+fs        1.575   0.142     0.579   0.111     0.114   1.367   0          1.708   1.450
 ========  ======  ========  ======  ========  ======  ======  =========  ======  ======
 
 The least saturation margin is that of MCD at ff 85 C in the memory bench,
 1.3 mV (3.9 mV in section 8.1), and the largest drain difference 7.8 mV.
-The settling figures scatter with the extraction's node order (0.091 and
-0.038 % at ff 85 C and ff 0 C in an earlier run of the same layout).
+The settling figures scatter with the extraction's node order: two own
+``signoff run --only drc,lvs,pex,spec`` of the same layout (2026-12-22
+00:53 and 01:36) gave 0.027 to 0.091 % and 0.011 to 0.106 %.
 
 The stress figure fell from 1.56 to 1.63 V to 1.33 to 1.38 V, still over
 the row's 1.32 V: `dly1` against the supply is the largest pair at six
 corners (`dly1` dips 0.13 to 0.18 V below ground when `phi` rises), and the
 latch's `x1` against its tail at ss 0 C (1.384 V). The supply current fell
-by 4 to 11 uA against section 8.1 and the nonlinearity to 0.08 to 0.20 %
+by 5 to 11 uA against section 8.1 and the nonlinearity to 0.08 to 0.20 %
 (0.17 to 0.34 % there); the cause of either was not separated. The latch
 clock now fires 0.1 ns earlier (0.30 against 0.40 ns after the falling
 `phi` at tt, in probes of this layout and of the committed one), most
