@@ -443,6 +443,19 @@ def test_near_threshold_samples_follow_a_decision_0_of_the_preceding_stage(sizin
     assert sorted(ERROR_LEVELS.values()) == [0.38, 0.62]
 
 
+def test_sample_named_before_each_near_threshold_sample_is_the_schedules(sizing):
+    # the settle post times no dout move where the sample before held the
+    # same decision; which sample that is comes from the schedule
+    from hubradix.measure import NEARBY_AFTER, NEARBY_KINDS
+    from hubradix.netlist.schedule import settle_schedule
+
+    kinds = [sample.kind for sample in settle_schedule(bias_radix(sizing)).samples]
+    for kind in NEARBY_KINDS:
+        index = kinds.index(kind)
+        before = kinds[index - 1] if index > 0 else None
+        assert NEARBY_AFTER.get(kind) == (before if before in NEARBY_KINDS else None)
+
+
 def test_first_sample_counts_as_no_change(sizing):
     # a sample in the first slot has no slot before it and the decision held
     # at the operating point is not known: it counts as no change, and not

@@ -235,9 +235,9 @@ class SlotBook:
         if near and near != [x]:
             return False
         other = self.used[0 if upper else 1].get(x)
-        if other is not None and other != net and {net, other} & self.alone:
-            return False
         if other is not None and other != net:
+            if {net, other} & self.alone:
+                return False
             low, high = (other, net) if upper else (net, other)
             if self.reaches(high, low):
                 return False
