@@ -7,9 +7,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from hubradix.measure import BenchDataError, memory_figures, print_figures, settle_figures, transfer_figures
+from hubradix.measure import (BenchDataError, memory_figures, nearby_figures, print_figures, settle_figures,
+                              transfer_figures)
 
-FIGURES = {"transfer": transfer_figures, "memory": memory_figures, "settle": settle_figures}
+FIGURES = {"transfer": transfer_figures, "memory": memory_figures, "settle": settle_figures,
+           "nearby": nearby_figures}
 
 if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
     print(f"usage: post.py {{{','.join(FIGURES)}}}", file=sys.stderr)

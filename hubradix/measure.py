@@ -460,3 +460,97 @@ def settle_figures(text: str) -> dict:
     stress = max(value for _, _, _, value in records["pair"])
     return {"error_pct": max(errors), "stress_v": stress, "decision_ns": max(decisions),
             "steer_ns": max(steering), "decision_errors": wrong, **figures}
+
+
+# ===========================================================================
+# Nearby bench
+# ===========================================================================
+
+NEARBY_LOW    = 0.40       # bisection bounds of the nominal input, I_FS
+NEARBY_HIGH   = 0.66
+NEARBY_TRIALS = 6
+LONG_NS       = 30.0       # the load tracks each trial's held output this long
+NEARBY_MATCH  = 1e-9
+ECHO_DIGITS   = 6          # significant digits of a value that ngspice's echo prints
+
+
+def bisection(decisions: list) -> list:
+    """Nominal input of every trial, in the order of the deck's control block."""
+    low, high = NEARBY_LOW, NEARBY_HIGH
+    inputs = []
+    for decided in decisions:
+        x = (low + high) / 2
+        inputs.append(x)
+        if decided:
+            high = x
+        else:
+            low = x
+    return inputs
+
+
+def echoed(value: float) -> float:
+    return float(f"{value:.{ECHO_DIGITS}g}")
+
+
+def nearby_figures(text: str) -> dict:
+    stage = drift = None
+    trials = []
+    ended = False
+    for line_number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if ended:
+            raise BenchDataError(f"line {line_number}: data after the end marker")
+        key, where = fields[0], f"line {line_number}"
+        if key == "end":
+            ended = True
+        elif key == "stage" and len(fields) == 4 and stage is None:
+            stage = [number(field, where) for field in fields[1:]]
+        elif key == "drift" and drift is None:
+            drift = [number(field, where) for field in fields[1:]]
+        elif key == "trial" and len(fields) == 6:
+            if fields[1] != str(len(trials) + 1):
+                raise BenchDataError(f"{where}: trial '{fields[1]}' where trial {len(trials) + 1} is due, "
+                                     f"out of order or repeated")
+            trials.append([number(field, where) for field in fields[2:]])
+        else:
+            raise BenchDataError(f"{where}: unreadable line '{line.strip()}'")
+    if not ended:
+        raise BenchDataError("no end marker: the run stopped early")
+    if stage is None:
+        raise BenchDataError("the 'stage' line is missing")
+    if drift is None:
+        raise BenchDataError("the 'drift' line is missing")
+    check_drift(drift)
+    if len(trials) != NEARBY_TRIALS:
+        raise BenchDataError(f"{len(trials)} trials, {NEARBY_TRIALS} expected")
+
+    vdd = stage[1]
+    decisions = [decision(dout, vdd, f"trial {index}") for index, (*_, dout) in enumerate(trials, 1)]
+
+    # The deck picks each input from the decisions before it, so a wrong
+    # branch of its control block shows here. Its echo rounds an input such
+    # as 0.5503125 to six digits, and that form matches as well.
+    results = []
+    for index, ((x, early, final, _), expected, decided) in enumerate(
+            zip(trials, bisection(decisions), decisions), 1):
+        if min(abs(x - expected), abs(x - echoed(expected))) > NEARBY_MATCH:
+            raise BenchDataError(f"trial {index}: input {x:.7g} I_FS, the bisection gives {expected:.7g}")
+        if final == 0:
+            raise BenchDataError(f"trial {index}: the final output current is 0")
+        results.append((expected, decided, 100 * abs(early - final) / abs(final)))
+    return search_figures(results)
+
+
+def search_figures(results: list) -> dict:
+    """results: nominal input, decision and settling error of every trial."""
+    below = [(x, error) for x, decided, error in results if decided == 0]
+    above = [(x, error) for x, decided, error in results if decided == 1]
+    if not below or not above:
+        raise BenchDataError(f"no switching point between {NEARBY_LOW:.2f} and {NEARBY_HIGH:.2f} I_FS: "
+                             f"every trial decided {int(bool(above))}")
+    return {"error_pct": max(error for _, error in below),
+            "under_ifs": max(x for x, _ in below),
+            "over_ifs": min(x for x, _ in above),
+            "over_error_pct": max(error for _, error in above)}

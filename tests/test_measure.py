@@ -17,9 +17,10 @@ import pytest
 
 from hubradix import measure
 from hubradix.measure import (BIAS_LINES, BenchDataError, DECISION_KINDS, DECISION_WINDOW_NS, DRIFT_LIMIT_V,
-                              LOGIC_MARGIN, LSB_LEVELS, MEMORY_KINDS, MIN_POINTS_HALF, MS_ON_LIMIT_V, NEARBY_KINDS,
-                              SAT_DEVICES, SETTLE_KINDS, STATIC_INPUTS, TRANSFER_KINDS, memory_figures, settle_figures,
-                              transfer_figures)
+                              LOGIC_MARGIN, LONG_NS, LSB_LEVELS, MEMORY_KINDS, MIN_POINTS_HALF, MS_ON_LIMIT_V,
+                              NEARBY_HIGH, NEARBY_KINDS, NEARBY_LOW, NEARBY_MATCH, NEARBY_TRIALS, SAT_DEVICES,
+                              SETTLE_KINDS, STATIC_INPUTS, TRANSFER_KINDS, memory_figures, nearby_figures,
+                              settle_figures, transfer_figures)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -28,6 +29,7 @@ TRANSFER_CASE = CASES / "transfer_ext_tt.dat"
 MEMORY_CASE   = CASES / "memory_ext_tt.dat"
 SETTLE_CASE   = CASES / "settle_tt.dat"
 DOUT_CASE     = CASES / "settle_tt_dout.dat"
+NEARBY_CASE   = CASES / "nearby_ss_cold.dat"
 
 # synthetic stage
 FULL_SCALE = 160e-6
@@ -1380,6 +1382,278 @@ def test_settle_data_after_end_fails():
 
 
 # ===========================================================================
+# Nearby data builders
+# ===========================================================================
+
+# A search that meets the switching point between 0.54625 and 0.5503125
+# I_FS: the decision of every trial and its input, halved by hand from 0.40
+# to 0.66. Currents into the load in uA, early and final.
+SEARCH_DECISIONS = (0, 1, 1, 0, 1, 1)
+SEARCH_INPUTS    = (0.53, 0.595, 0.5625, 0.54625, 0.554375, 0.5503125)
+SEARCH_CURRENTS  = ((100.2, 100.0), (250.0, 250.5), (245.0, 245.0), (101.0, 100.0), (240.0, 239.76),
+                    (238.0, 238.0))
+
+
+def trial_line(index: int, x, early: float, final: float, dout) -> str:
+    return f"trial {index} {number_text(x)} {-1e-6 * early!r} {-1e-6 * final!r} {number_text(dout)}"
+
+
+def nearby_text(decisions=SEARCH_DECISIONS, inputs=None, currents=SEARCH_CURRENTS, douts: dict = None,
+                stage: str = "stage 0.00016 1.2 3.5", drift=STILL, end: bool = True, extra: list = (),
+                lines: list = None) -> str:
+    """douts: trial index to dout; lines: the trial lines in place of those built."""
+    inputs = measure.bisection(decisions) if inputs is None else inputs
+    text = [stage] if stage else []
+    if lines is None:
+        lines = [trial_line(index, x, early, final, (douts or {}).get(index, HIGH if decided else LOW))
+                 for index, (decided, x, (early, final)) in enumerate(zip(decisions, inputs, currents), 1)]
+    text += lines
+    if drift is not None:
+        text.append(" ".join(["drift"] + [repr(value) for value in drift]))
+    if end:
+        text.append("end")
+    return "\n".join(text + list(extra)) + "\n"
+
+
+def search_lines() -> list:
+    return nearby_text().splitlines()[1:1 + NEARBY_TRIALS]
+
+
+# ===========================================================================
+# Nearby figures
+# ===========================================================================
+
+def test_nearby_limits_are_the_intended_values():
+    assert (NEARBY_LOW, NEARBY_HIGH, NEARBY_TRIALS, LONG_NS) == (0.40, 0.66, 6, 30.0)
+    assert NEARBY_MATCH == 1e-9
+
+
+def test_bisection_by_hand():
+    assert measure.bisection(SEARCH_DECISIONS) == pytest.approx(SEARCH_INPUTS, abs=1e-12)
+    # a decision 1 lowers the upper bound, a decision 0 raises the lower one
+    assert measure.bisection([1, 1]) == pytest.approx([0.53, 0.465], abs=1e-12)
+    assert measure.bisection([0, 0]) == pytest.approx([0.53, 0.595], abs=1e-12)
+
+
+def test_nearby_run_gives_its_figures():
+    figures = nearby_figures(NEARBY_CASE.read_text())
+    # decisions 1 0 1 1 0 1, so the bisection ends between trial 5 (0.473125,
+    # decision 0) and trial 6 (0.4771875, echoed as 0.477188, decision 1)
+    assert figures["under_ifs"] == pytest.approx(0.473125, abs=1e-12)
+    assert figures["over_ifs"] == pytest.approx(0.4771875, abs=1e-12)
+    # trial 5: |-0.00024398 - -0.000245727| / 0.000245727, against trial 2's
+    # |-0.000243176 - -0.000243673| / 0.000243673 = 0.204 %
+    assert figures["error_pct"] == pytest.approx(100 * 1.747e-6 / 245.727e-6, rel=1e-6)
+    assert figures["error_pct"] > 100 * 0.497e-6 / 243.673e-6
+    # trial 4 of the decision-1 trials: 0.033 / 124.516
+    assert figures["over_error_pct"] == pytest.approx(100 * 0.033 / 124.516, rel=1e-6)
+
+
+def test_nearby_figures_by_hand():
+    # decision 0 at 0.53 and 0.54625: |100.2 - 100| / 100 = 0.2 %, |101 - 100| / 100 = 1 %;
+    # decision 1: |250 - 250.5| / 250.5 = 0.1996 %, 0.24 / 239.76 = 0.1001 % and 0
+    figures = nearby_figures(nearby_text())
+    assert figures["error_pct"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["under_ifs"] == pytest.approx(0.54625, abs=1e-12)
+    assert figures["over_ifs"] == pytest.approx(0.5503125, abs=1e-12)
+    assert figures["over_error_pct"] == pytest.approx(100 * 0.5 / 250.5, rel=1e-9)
+    assert set(figures) == {"error_pct", "under_ifs", "over_ifs", "over_error_pct"}
+
+
+@pytest.mark.parametrize("order", ["largest first", "largest last"])
+def test_nearby_error_is_the_largest_of_the_decision_0_trials(order):
+    currents = list(SEARCH_CURRENTS)
+    if order == "largest first":
+        currents[0], currents[3] = (101.5, 100.0), (100.3, 100.0)
+    else:
+        currents[0], currents[3] = (100.3, 100.0), (101.5, 100.0)
+    figures = nearby_figures(nearby_text(currents=currents))
+    assert figures["error_pct"] == pytest.approx(1.5, rel=1e-9)
+    assert figures["over_error_pct"] == pytest.approx(100 * 0.5 / 250.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["largest first", "largest last"])
+def test_nearby_over_error_is_the_largest_of_the_decision_1_trials(order):
+    currents = list(SEARCH_CURRENTS)
+    currents[1], currents[4] = ((250.0, 251.0), (240.0, 240.5)) if order == "largest first" else \
+        ((250.0, 250.5), (240.0, 242.0))
+    expected = 100 * 1.0 / 251.0 if order == "largest first" else 100 * 2.0 / 242.0
+    assert nearby_figures(nearby_text(currents=currents))["over_error_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_overshoot_counts_like_undershoot():
+    currents = list(SEARCH_CURRENTS)
+    currents[3] = (99.0, 100.0)
+    assert nearby_figures(nearby_text(currents=currents))["error_pct"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["greatest first", "greatest last"])
+def test_switching_point_picks_the_nearest_inputs(order):
+    # a valid bisection always raises the decision-0 input and lowers the
+    # decision-1 input, so the picks are tried on their own
+    below = [(0.50, 0, 0.3), (0.52, 0, 0.1)]
+    above = [(0.58, 1, 0.2), (0.56, 1, 0.05)]
+    if order == "greatest first":
+        below.reverse()
+        above.reverse()
+    figures = measure.search_figures(below + above)
+    assert figures["under_ifs"] == 0.52 and figures["over_ifs"] == 0.56
+    assert figures["error_pct"] == 0.3 and figures["over_error_pct"] == 0.2
+
+
+@pytest.mark.parametrize("decided", [0, 1])
+def test_search_without_a_switching_point_fails(decided):
+    decisions = (decided,) * NEARBY_TRIALS
+    with pytest.raises(BenchDataError, match=f"no switching point between 0.40 and 0.66 I_FS: every trial "
+                                             f"decided {decided}"):
+        nearby_figures(nearby_text(decisions=decisions))
+
+
+def test_one_decision_of_the_other_kind_gives_a_switching_point():
+    decisions = (1, 0, 0, 0, 0, 0)
+    figures = nearby_figures(nearby_text(decisions=decisions))
+    assert figures["over_ifs"] == pytest.approx(0.53) and figures["under_ifs"] == pytest.approx(0.5259375)
+
+
+# ===========================================================================
+# Nearby data checks
+# ===========================================================================
+
+@pytest.mark.parametrize("trial", [2, NEARBY_TRIALS])
+@pytest.mark.parametrize("shift", [NEARBY_MATCH + STEP, -NEARBY_MATCH - STEP])
+def test_input_just_off_the_bisection_fails(trial, shift):
+    inputs = list(SEARCH_INPUTS)
+    inputs[trial - 1] += shift
+    with pytest.raises(BenchDataError, match=f"trial {trial}: input .* the bisection gives"):
+        nearby_figures(nearby_text(inputs=inputs))
+
+
+@pytest.mark.parametrize("shift", [0.9 * NEARBY_MATCH, -0.9 * NEARBY_MATCH])
+def test_input_just_on_the_bisection_passes(shift):
+    inputs = list(SEARCH_INPUTS)
+    inputs[1] += shift
+    assert nearby_figures(nearby_text(inputs=inputs))["error_pct"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_input_as_echo_prints_it_passes():
+    # ngspice's echo prints 0.5503125 as 0.550312; the next value up fails
+    inputs = list(SEARCH_INPUTS)
+    inputs[5] = "0.550312"
+    assert nearby_figures(nearby_text(inputs=inputs))["over_ifs"] == pytest.approx(0.5503125, abs=1e-12)
+    inputs[5] = "0.550313"
+    with pytest.raises(BenchDataError, match="trial 6: input 0.550313 I_FS, the bisection gives 0.5503125"):
+        nearby_figures(nearby_text(inputs=inputs))
+
+
+def test_input_of_the_other_branch_fails():
+    # trial 1 decided 0, so trial 2 lies above it; 0.465 is the input after a 1
+    inputs = list(SEARCH_INPUTS)
+    inputs[1] = 0.465
+    with pytest.raises(BenchDataError, match="trial 2: input 0.465 I_FS, the bisection gives 0.595"):
+        nearby_figures(nearby_text(inputs=inputs))
+
+
+@pytest.mark.parametrize("trial", [1, 4])
+@pytest.mark.parametrize("edge", [LOGIC_MARGIN, 1 - LOGIC_MARGIN])
+def test_nearby_dout_just_inside_the_middle_band_fails(trial, edge):
+    dout = VDD * edge + (STEP if edge < 0.5 else -STEP)
+    with pytest.raises(BenchDataError, match=f"trial {trial}: decision output .* neither low nor high"):
+        nearby_figures(nearby_text(douts={trial: dout}))
+
+
+@pytest.mark.parametrize("edge", [LOGIC_MARGIN, 1 - LOGIC_MARGIN])
+def test_nearby_dout_just_outside_the_middle_band_passes(edge):
+    # trial 1 decided 0 and trial 2 decided 1
+    trial = 1 if edge < 0.5 else 2
+    dout = VDD * edge + (-STEP if edge < 0.5 else STEP)
+    assert nearby_figures(nearby_text(douts={trial: dout}))["error_pct"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_final_current_of_zero_fails():
+    currents = list(SEARCH_CURRENTS)
+    currents[2] = (245.0, 0.0)
+    with pytest.raises(BenchDataError, match="trial 3: the final output current is 0"):
+        nearby_figures(nearby_text(currents=currents))
+
+
+@pytest.mark.parametrize("dropped", [0, 2, NEARBY_TRIALS - 1])
+def test_missing_trial_fails(dropped):
+    lines = search_lines()
+    del lines[dropped]
+    with pytest.raises(BenchDataError, match="out of order or repeated|5 trials, 6 expected"):
+        nearby_figures(nearby_text(lines=lines))
+
+
+def test_repeated_trial_fails():
+    lines = search_lines()
+    lines.insert(3, lines[2])
+    with pytest.raises(BenchDataError, match="trial '3' where trial 4 is due"):
+        nearby_figures(nearby_text(lines=lines))
+
+
+def test_trials_out_of_order_fail():
+    lines = search_lines()
+    lines[1], lines[2] = lines[2], lines[1]
+    with pytest.raises(BenchDataError, match="trial '3' where trial 2 is due"):
+        nearby_figures(nearby_text(lines=lines))
+
+
+def test_trial_past_the_count_fails():
+    extra = trial_line(NEARBY_TRIALS + 1, 0.5484375, 100.0, 100.0, LOW)
+    with pytest.raises(BenchDataError, match="7 trials, 6 expected"):
+        nearby_figures(nearby_text(lines=search_lines() + [extra]))
+
+
+@pytest.mark.parametrize("line", [
+    # a failed ngspice measurement leaves its field out
+    "trial 6 0.5503125 -0.000238 1.2",
+    "trial 6 0.5503125 -0.000238 -0.000238 1.2 0",
+    "trial 6x 0.5503125 -0.000238 -0.000238 1.2",
+    "trial 6 0.5503125 -0.000238 abc 1.2",
+    "trial 6 nan -0.000238 -0.000238 1.2",
+    "stage 0.00016 1.2 3.5",
+    "stage 0.00016 1.2",
+    "sample err_low 0.38 -1e-4 0 0.6 0.6",
+    "garbage",
+])
+def test_garbled_nearby_line_fails(line):
+    lines = search_lines()
+    lines[-1] = line
+    with pytest.raises(BenchDataError):
+        nearby_figures(nearby_text(lines=lines))
+
+
+@pytest.mark.parametrize("field", [2, 3, 4, 5])
+def test_garbled_trial_field_fails(field):
+    lines = search_lines()
+    words = lines[2].split()
+    words[field] = "0.5x"
+    lines[2] = " ".join(words)
+    with pytest.raises(BenchDataError, match="line 4: '0.5x' is not a number"):
+        nearby_figures(nearby_text(lines=lines))
+
+
+def test_missing_nearby_end_marker_fails():
+    with pytest.raises(BenchDataError, match="no end marker"):
+        nearby_figures(nearby_text(end=False))
+
+
+def test_nearby_data_after_end_fails():
+    with pytest.raises(BenchDataError, match="after the end marker"):
+        nearby_figures(nearby_text(extra=[search_lines()[0]]))
+
+
+def test_missing_nearby_stage_line_fails():
+    with pytest.raises(BenchDataError, match="'stage' line is missing"):
+        nearby_figures(nearby_text(stage=None))
+
+
+def test_empty_nearby_file_fails():
+    with pytest.raises(BenchDataError, match="no end marker"):
+        nearby_figures("")
+
+
+# ===========================================================================
 # Post scripts
 # ===========================================================================
 
@@ -1419,7 +1693,8 @@ def printed_figures(stdout: str) -> dict:
 
 POSTS = {"transfer": (TRANSFER_CASE, "transfer.dat", transfer_figures),
          "memory":   (MEMORY_CASE, "memory.dat", memory_figures),
-         "settle":   (SETTLE_CASE, "settle.dat", settle_figures)}
+         "settle":   (SETTLE_CASE, "settle.dat", settle_figures),
+         "nearby":   (NEARBY_CASE, "nearby.dat", nearby_figures)}
 
 
 @pytest.mark.parametrize("bench", POSTS)
@@ -1449,7 +1724,7 @@ def test_post_prints_every_figure_of_its_rows(bench, tmp_path):
 
 def nan_in_first_record(text: str) -> str:
     lines = text.splitlines()
-    index = next(i for i, line in enumerate(lines) if line.startswith(("level ", "sample ")))
+    index = next(i for i, line in enumerate(lines) if line.startswith(("level ", "sample ", "trial ")))
     lines[index] = " ".join(lines[index].split()[:-1] + ["nan"])
     return "\n".join(lines) + "\n"
 
@@ -1504,11 +1779,14 @@ def test_post_script_refuses_an_unknown_bench(tmp_path):
 def drift_text(bench: str, drift) -> str:
     if bench == "settle":
         return settle_text(drift=drift)
+    if bench == "nearby":
+        return nearby_text(drift=drift)
     return bench_text(bench_levels(bench), drift=drift)
 
 
 def figures_of(bench: str, text: str) -> dict:
-    return {"transfer": transfer_figures, "memory": memory_figures, "settle": settle_figures}[bench](text)
+    return {"transfer": transfer_figures, "memory": memory_figures, "settle": settle_figures,
+            "nearby": nearby_figures}[bench](text)
 
 
 def moved(line: str, amount: float) -> tuple:
@@ -1517,7 +1795,7 @@ def moved(line: str, amount: float) -> tuple:
     return tuple(values)
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 @pytest.mark.parametrize("line", BIAS_LINES)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_drift_just_past_limit_fails(bench, line, sign):
@@ -1525,7 +1803,7 @@ def test_drift_just_past_limit_fails(bench, line, sign):
         figures_of(bench, drift_text(bench, moved(line, sign * (DRIFT_LIMIT_V + STEP))))
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 @pytest.mark.parametrize("line", BIAS_LINES)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_drift_just_inside_limit_passes(bench, line, sign):
@@ -1541,19 +1819,19 @@ def test_drift_names_the_line_that_moved_most(order):
         transfer_figures(bench_text(bench_levels("transfer"), drift=tuple(values)))
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 def test_missing_drift_line_fails(bench):
     with pytest.raises(BenchDataError, match="'drift' line"):
         figures_of(bench, drift_text(bench, None))
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 def test_drift_line_with_a_value_missing_fails(bench):
     with pytest.raises(BenchDataError, match="'drift' line has 9 values, 10 expected"):
         figures_of(bench, drift_text(bench, STILL[:-1]))
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 def test_garbled_drift_value_fails(bench):
     text = drift_text(bench, STILL).replace("drift 0.65", "drift 0.6x5", 1)
     with pytest.raises(BenchDataError, match="not a number"):

@@ -17,8 +17,8 @@ import pytest
 
 from hubradix.kit import NgspiceError, run_ngspice
 from hubradix.netlist import SIZING, SizingError, read_sizing, render
-from hubradix.netlist.benches import (bias_radix, DUT_PORTS, memory_deck, own_header, settle_deck, stress_pairs,
-                                      transfer_deck)
+from hubradix.netlist.benches import (bias_radix, DUT_PORTS, memory_deck, nearby_deck, own_header, settle_deck,
+                                      stress_pairs, transfer_deck)
 
 ROOT  = Path(__file__).resolve().parents[1]
 PORTS = "iin iout phi dout vbf vbr vbc vbp vth vdd vss".split()
@@ -58,6 +58,14 @@ def write_sizing(path: Path, sizing: dict) -> Path:
     with path.open("rb") as handle:
         assert tomllib.load(handle) == sizing
     return path
+
+
+def bench_deck(bench: str, sizing: dict, stage: str) -> str:
+    if bench == "settle":
+        return settle_deck(sizing, stage)
+    if bench == "nearby":
+        return nearby_deck(sizing)
+    return LEVEL_DECKS[bench](sizing)
 
 
 def device_lines(netlist: str) -> list:
@@ -284,17 +292,17 @@ def test_every_device_line_has_terminals_and_kit_model(stage):
             assert int(parameters["ng"]) >= 1 and parameters["m"] == "1", fields
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 def test_bench_port_map_matches_the_bench(stage, sizing, bench):
-    deck = settle_deck(sizing, stage) if bench == "settle" else LEVEL_DECKS[bench](sizing)
+    deck = bench_deck(bench, sizing, stage)
     instance = next(line.split() for line in deck.splitlines() if line.startswith("xdut "))
     assert instance[-1] == "cm_stage"
     assert dict(zip(PORTS, instance[1:-1])) == DUT_PORTS
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 def test_bench_writes_the_data_file_of_its_post_script(stage, sizing, bench):
-    deck = settle_deck(sizing, stage) if bench == "settle" else LEVEL_DECKS[bench](sizing)
+    deck = bench_deck(bench, sizing, stage)
     written = set(re.findall(r'^echo ".*" >>? (\S+)$', deck, flags=re.MULTILINE))
     assert written == {f"{bench}.dat"}
     assert f'echo "end" >> {bench}.dat' in deck
@@ -493,9 +501,9 @@ def test_near_threshold_measures_are_preset_and_may_fail(stage, sizing):
     assert sorted(settle["may_fail"]) == sorted(measured)
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 def test_deck_saves_every_vector_that_its_control_block_reads(stage, sizing, bench):
-    deck = settle_deck(sizing, stage) if bench == "settle" else LEVEL_DECKS[bench](sizing)
+    deck = bench_deck(bench, sizing, stage)
     head, control = deck.split("\n.control\n")
     assert ".save all" not in deck
     block = head.split("\n.save ")[1].split("\n\n")[0].splitlines()
@@ -503,8 +511,10 @@ def test_deck_saves_every_vector_that_its_control_block_reads(stage, sizing, ben
     read = set(re.findall(r"(?<![\w@])(?:[vi]\([^()]*\)|@[\w.]+\[\w+\])", control))
     assert read and saved == read
     # probes of the bench, read by hand from the templates
-    assert {"v(xdut.g2)", "i(vmout)", "v(ddut)"} <= saved
-    if bench != "settle":
+    assert {"i(vmout)", "v(ddut)", "v(vbf)"} <= saved
+    if bench != "nearby":
+        assert "v(xdut.g2)" in saved
+    if bench in LEVEL_DECKS:
         assert "@n.xsatMD.nsg13_lv_nmos[vdss]" in saved and "i(vdut)" in saved
 
 
@@ -530,11 +540,11 @@ def test_saves_of_a_garbled_deck_fail(deck, message):
         with_saves(deck)
 
 
-@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle", "nearby"])
 def test_deck_carries_the_tolerances_of_its_study(stage, sizing, bench):
     from hubradix.netlist.benches import TOLERANCES
 
-    deck = settle_deck(sizing, stage) if bench == "settle" else LEVEL_DECKS[bench](sizing)
+    deck = bench_deck(bench, sizing, stage)
     options = [line for line in deck.splitlines() if line.startswith(".option")]
     assert options == [f".option klu reltol=1e-4 method=gear rshunt=1e12 {TOLERANCES[bench]}"]
 
@@ -554,6 +564,257 @@ def test_run_stops_when_the_last_held_output_is_read(sizing, which):
     assert max(time for time, _ in schedule.phase1) == pytest.approx(
         max(sample.edge_ns for sample in schedule.samples) + EDGE_NS)
     assert all(time <= schedule.stop_ns for time, _ in schedule.steps)
+
+
+# ===========================================================================
+# Nearby bench
+# ===========================================================================
+
+def level_at(points: list, time: float) -> float:
+    # value of a clock's pwl points at a time
+    for (start, first), (end, second) in zip(points, points[1:]):
+        if start <= time <= end:
+            return first + (second - first) * (time - start) / (end - start) if end > start else second
+    return points[-1][1]
+
+
+def searched(sizing):
+    from hubradix.netlist.schedule import nearby_schedule
+
+    return nearby_schedule(bias_radix(sizing))
+
+
+def test_nearby_schedule_by_hand(sizing):
+    from hubradix.measure import LONG_NS, NEARBY_TRIALS
+
+    schedule = searched(sizing)
+    assert schedule.first_ns == pytest.approx(5.0)
+    assert len(schedule.trials) == NEARBY_TRIALS
+    start = 8.0
+    for trial in schedule.trials:
+        assert trial.start_ns == pytest.approx(start)
+        assert (trial.low_ns, trial.edge_ns) == (pytest.approx(start + 5.0), pytest.approx(start + 7.5))
+        assert trial.early_ns == pytest.approx(start + 8.0 + 3.5 - 0.05)
+        assert trial.final_ns == pytest.approx(start + 8.0 + LONG_NS - 0.05)
+        if trial.index < NEARBY_TRIALS:
+            assert trial.decide_ns == pytest.approx(start + 8.0 + LONG_NS + 0.5 + 1.0)
+        start += 8.0 + LONG_NS + 0.5 + 3.5 + 0.5
+    # 8 ns, then 42.5 ns a trial, and the last one stops at its final value
+    last = schedule.trials[-1]
+    assert last.decide_ns is None
+    assert schedule.stop_ns == pytest.approx(8.0 + 5 * 42.5 + 8.0 + LONG_NS)
+    assert schedule.stop_ns == pytest.approx(last.final_ns + 0.05)
+
+
+def test_nearby_pauses_fall_while_the_preceding_stage_holds(sizing):
+    # a pause lands within a time step (at most 100 ps) past its instant,
+    # while the stage under test tracks the preceding stage's held residue
+    schedule = searched(sizing)
+    pauses = [schedule.first_ns] + [trial.low_ns for trial in schedule.trials] + \
+        [trial.decide_ns for trial in schedule.trials if trial.decide_ns is not None]
+    assert len(pauses) == 2 * len(schedule.trials)
+    for pause in pauses:
+        for time in (pause - 0.5, pause, pause + 0.5):
+            assert level_at(schedule.phase2, time) == 0, pause
+            assert level_at(schedule.phase1, time) == 1, pause
+
+
+def test_nearby_trial_order_of_inputs(sizing):
+    # the preceding stage tracks each input only after the pause that sets
+    # it, and has sampled it before the pause back to the low input
+    from hubradix.netlist.schedule import EDGE_NS, TRACK_NS
+
+    schedule = searched(sizing)
+    setting = [schedule.first_ns] + [trial.decide_ns for trial in schedule.trials[:-1]]
+    for trial, pause in zip(schedule.trials, setting):
+        assert pause < trial.start_ns
+        assert level_at(schedule.phase2, trial.start_ns + TRACK_NS) == 1
+        assert level_at(schedule.phase2, trial.start_ns + TRACK_NS + EDGE_NS) == 0
+        assert trial.start_ns + TRACK_NS + EDGE_NS < trial.low_ns < trial.edge_ns
+        # the stage under test samples the input at its falling edge
+        assert level_at(schedule.phase1, trial.edge_ns) == 1
+        assert level_at(schedule.phase1, trial.edge_ns + EDGE_NS) == 0
+
+
+def test_nearby_readings_fall_in_the_long_track_window(sizing):
+    # the load tracks the held output from 0.5 ns after the sampling edge
+    # until the final reading, and the stage under test holds
+    from hubradix.netlist.schedule import EDGE_NS, GAP_NS
+
+    schedule = searched(sizing)
+    for trial in schedule.trials:
+        window = trial.edge_ns + GAP_NS
+        assert level_at(schedule.phase2, window) == 0
+        for time in (window + EDGE_NS, trial.early_ns, trial.final_ns, trial.final_ns + 0.05):
+            assert level_at(schedule.phase2, time) == 1
+            assert level_at(schedule.phase1, time) == 0
+
+
+def test_nearby_schedule_ends_at_the_last_final_value(sizing):
+    from hubradix.measure import LONG_NS
+    from hubradix.netlist.schedule import EDGE_NS
+
+    schedule = searched(sizing)
+    assert schedule.phase2[-1] == (pytest.approx(schedule.stop_ns - LONG_NS + EDGE_NS), 1.0)
+    assert max(time for time, _ in schedule.phase1) == pytest.approx(schedule.trials[-1].edge_ns + EDGE_NS)
+
+
+def test_rendered_nearby_deck_follows_its_schedule(sizing):
+    deck = nearby_deck(sizing)
+    schedule = searched(sizing)
+    control = deck.split("\n.control\n")[1]
+    pauses = [float(time) for time in re.findall(r"^stop when time > (\S+)n$", control, flags=re.MULTILINE)]
+    expected = [schedule.first_ns]
+    for trial in schedule.trials:
+        expected += [trial.low_ns] + ([trial.decide_ns] if trial.decide_ns is not None else [])
+    assert pauses == pytest.approx(expected, abs=1e-9)
+
+    # one run, then a resume after each pause; the last runs to the end
+    commands = re.findall(r"^(run|resume|stop when .*|delete all|alter vlevel dc = \w+)$", control,
+                          flags=re.MULTILINE)
+    assert commands.count("run") == 1 and commands.count("resume") == len(expected)
+    alters = [command.split()[-1] for command in commands if command.startswith("alter")]
+    assert alters == ["level"] + ["low", "level"] * (len(schedule.trials) - 1) + ["low"]
+    assert commands[-2:] == ["delete all", "resume"]
+    for before, after in zip(commands, commands[1:]):
+        if before.startswith("alter"):
+            assert after == "delete all"
+
+    for trial in schedule.trials:
+        k = trial.index
+        assert f"meas tran early{k} find i(vmout) at={trial.early_ns:.4f}n" in control
+        assert f"meas tran final{k} find i(vmout) at={trial.final_ns:.4f}n" in control
+        assert f"meas tran dq{k}    find v(ddut)  at={trial.final_ns:.4f}n" in control
+        # each trial is read before the pause that picks the next input
+        if trial.decide_ns is not None:
+            assert control.index(f"meas tran dq{k} ") > control.index(f"stop when time > {trial.decide_ns:.4f}n")
+            assert control.index(f"meas tran dq{k} ") < control.index(f"let x{k + 1} = (lo + hi) / 2")
+    assert f".tran 100p {schedule.stop_ns:.3f}n" in deck
+
+    for name, points in (("vphi1", schedule.phase1), ("vphi2", schedule.phase2)):
+        line = next(line for line in deck.splitlines() if line.startswith(name + " "))
+        times = [float(field[:-1]) for field in line.split("pwl(")[1].rstrip(")").split()[::2]]
+        assert times == pytest.approx([time for time, _ in points], abs=1e-4)
+
+
+def test_rendered_nearby_deck_halves_on_its_decisions(sizing):
+    from hubradix.measure import NEARBY_HIGH, NEARBY_LOW, NEARBY_TRIALS
+
+    control = nearby_deck(sizing).split("\n.control\n")[1]
+    assert f"let lo  = {NEARBY_LOW}\nlet hi  = {NEARBY_HIGH}\n" in control
+    half = 0.5 * sizing["stage"]["vdd"]
+    for k in range(1, NEARBY_TRIALS):
+        branch = (f"if dq{k} gt {half}\n  let hi = x{k}\nelse\n  let lo = x{k}\nend\n"
+                  f"let x{k + 1} = (lo + hi) / 2\n")
+        assert branch in control
+    assert f"if dq{NEARBY_TRIALS} " not in control
+    for k in range(1, NEARBY_TRIALS + 1):
+        assert f'echo "trial {k} $&x{k} $&early{k} $&final{k} $&dq{k}" >> nearby.dat' in control
+
+
+def level_formula(deck: str) -> str:
+    formulas = set(re.sub(r"\bx\d+\b", "x", formula)
+                   for formula in re.findall(r"^let level = (.*)$", deck, flags=re.MULTILINE))
+    assert len(formulas) == 1
+    return formulas.pop()
+
+
+@pytest.mark.parametrize("x", [0.40, 0.53, 0.62, 0.66])
+def test_nearby_level_is_the_settle_benchs_input_after_a_decision_0(sizing, x):
+    from hubradix.netlist.schedule import preceding_input
+
+    radix = bias_radix(sizing)
+    ifs = sizing["stage"]["full_scale_ua"]
+    ib = sizing["stage"]["beta"] * ifs
+    level = eval(level_formula(nearby_deck(sizing)), {"x": x})
+    # the ipre formula of stages.spice.j2, in uA
+    assert level == pytest.approx(radix * ib + 0.9 * ifs - preceding_input(x, radix, decision=0) * ifs,
+                                  rel=1e-12)
+
+
+def test_nearby_level_at_0_62_is_the_settle_benchs_err_high_level(stage, sizing):
+    # the settle deck's ipre moves to the err_high level at 5.1 ns
+    ipre = next(line for line in settle_deck(sizing, stage).splitlines() if line.startswith("ipre "))
+    points = ipre.split("pwl(")[1].rstrip(")").split()
+    settle_level = float(points[points.index("5.1000n") + 1])
+    assert 1e-6 * eval(level_formula(nearby_deck(sizing)), {"x": 0.62}) == pytest.approx(settle_level, rel=1e-4)
+
+
+def test_nearby_starts_and_returns_at_the_low_input(stage, sizing):
+    from hubradix.netlist.schedule import STEP_LOW, preceding_level
+
+    deck = nearby_deck(sizing)
+    radix = bias_radix(sizing)
+    ifs = sizing["stage"]["full_scale_ua"]
+    low = radix * sizing["stage"]["beta"] * ifs + 0.9 * ifs - preceding_level(STEP_LOW, "init_up", radix) * ifs
+    assert re.search(r"^vlevel nlevel 0 +dc (\S+)$", deck, flags=re.MULTILINE).group(1) == repr(low)
+    assert f"\nlet low = {low!r}\n" in deck
+    assert "\ngpre   npre   0     nlevel 0  1e-6\n" in deck
+    # the settle deck starts at the same level
+    ipre = next(line for line in settle_deck(sizing, stage).splitlines() if line.startswith("ipre "))
+    assert float(ipre.split("pwl(")[1].split()[1]) == pytest.approx(1e-6 * low, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench", ["transfer", "memory", "settle"])
+def test_other_benches_keep_their_ipre_pwl(stage, sizing, bench):
+    deck = bench_deck(bench, sizing, stage)
+    assert re.search(r"^ipre   npre  0     pwl\(", deck, flags=re.MULTILINE)
+    assert "vlevel" not in deck and "gpre" not in deck
+    assert "ipre" not in nearby_deck(sizing)
+
+
+def test_stage_config_has_the_nearby_bench_and_row():
+    with (ROOT / "signoff" / "stage.toml").open("rb") as handle:
+        config = tomllib.load(handle)
+    bench = [entry for entry in config["bench"] if entry["name"] == "nearby"]
+    assert bench == [{"name": "nearby", "deck": "build/benches/nearby.sp",
+                      "post": "python3 benches/post.py nearby"}]
+    row = [entry for entry in config["spec"] if entry["name"] == "settling_nearby"]
+    assert len(row) == 1
+    assert (row[0]["figure"], row[0]["max"], row[0]["unit"]) == ("nearby.error_pct", 0.2, "%")
+    assert "min" not in row[0] and not row[0].get("stretch", False)
+
+
+IDEAL_STAGE = """* nearby control block on ideal stages
+{clocks}
+* the preceding stage samples the level, the stage under test compares it
+spre   nlevel held phi2 0 switch
+chold  held   0    1p
+bcmp   cmp    0    v = 0.6 + 0.6 * tanh(100 * (v(held) - {threshold}))
+sdut   cmp    ddut phi1 0 switch
+cdut   ddut   0    1p
+.model switch sw vt=0.6 vh=0.1 ron=1 roff=1e12
+vmout  iout   0    0
+imout  0      iout dc 100u
+vbf    vbf    0    0.65
+vbr    vbr    0    0.72
+vbc    vbc    0    0.64
+vbp    vbp    0    0.40
+vth    vth    0    0.58
+"""
+
+
+def test_nearby_control_block_finds_the_switching_point_of_an_ideal_stage(tmp_path):
+    # The rendered control block on a comparator that decides 1 above
+    # 0.55 I_FS: the bisection reads 0, 1, 1, 0, 1, 1 and ends between
+    # 0.54625 and 0.5503125.
+    from hubradix.measure import nearby_figures
+    from hubradix.netlist.benches import level_offset
+
+    sizing = read_sizing()
+    deck = nearby_deck(sizing)
+    clocks = [line for line in deck.splitlines() if line.startswith((".param vdd", "vphi", "vlevel", ".tran"))]
+    threshold = level_offset(sizing) - sizing["stage"]["full_scale_ua"] * (0.9 - 0.55) / bias_radix(sizing)
+    ideal = IDEAL_STAGE.format(clocks="\n".join(clocks), threshold=threshold)
+    run_ngspice(ideal + deck[deck.index("\n.save "):], tmp_path / "nearby")
+
+    text = (tmp_path / "nearby" / "nearby.dat").read_text()
+    inputs = [float(line.split()[2]) for line in text.splitlines() if line.startswith("trial ")]
+    assert inputs == pytest.approx([0.53, 0.595, 0.5625, 0.54625, 0.554375, 0.5503125], abs=1e-6)
+    figures = nearby_figures(text)
+    assert figures["under_ifs"] == pytest.approx(0.54625, abs=1e-12)
+    assert figures["over_ifs"] == pytest.approx(0.5503125, abs=1e-12)
+    assert figures["error_pct"] == 0
 
 
 # ===========================================================================

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import ROOT, SizingError, read_sizing, render
-from .benches import memory_deck, settle_deck, transfer_deck
+from .benches import memory_deck, nearby_deck, settle_deck, transfer_deck
 
 BUILD = ROOT / "build"
 
@@ -20,6 +20,7 @@ def main() -> int:
             BUILD / "benches" / "transfer.sp": transfer_deck(sizing),
             BUILD / "benches" / "memory.sp": memory_deck(sizing),
             BUILD / "benches" / "settle.sp": settle_deck(sizing, stage),
+            BUILD / "benches" / "nearby.sp": nearby_deck(sizing),
         }
     except SizingError as error:
         print(f"netlist: {error}", file=sys.stderr)

@@ -6,9 +6,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..measure import DECISION_WINDOW_NS
+from ..measure import DECISION_WINDOW_NS, NEARBY_HIGH, NEARBY_LOW
 from . import SizingError, render
-from .schedule import ERROR_LEVELS, memory_schedule, settle_schedule, transfer_schedule
+from .schedule import (ERROR_LEVELS, FOLD_TOP, TRACK_NS, memory_schedule, nearby_schedule, settle_schedule,
+                       transfer_schedule)
 
 MOS_SECTION = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss", "sf": "mos_sf", "fs": "mos_fs"}
 
@@ -154,7 +155,8 @@ def replicas(sizing: dict) -> list:
 # default chgtol the held output moved with the node order of the extraction
 TOLERANCES = {"transfer": "trtol=7 chgtol=1e-15",
               "memory":   "trtol=7 chgtol=1e-15",
-              "settle":   "trtol=7 chgtol=1e-15"}
+              "settle":   "trtol=7 chgtol=1e-15",
+              "nearby":   "trtol=7 chgtol=1e-15"}
 
 
 # ===========================================================================
@@ -222,3 +224,22 @@ def settle_deck(sizing: dict, netlist_text: str, header: str = "", track_ns: flo
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
                   samples=schedule.samples, stop_ns=schedule.stop_ns, pairs=pairs,
                   track_ns=track_ns, window_ns=DECISION_WINDOW_NS, error_kinds=tuple(ERROR_LEVELS)))
+
+
+def level_offset(sizing: dict) -> float:
+    """Current in uA that the ipre line of the stage benches sinks from npre
+    for a preceding input of 0; an input P takes P * I_FS off it."""
+    stage = sizing["stage"]
+    return bias_radix(sizing) * stage["beta"] * stage["full_scale_ua"] + 0.9 * stage["full_scale_ua"]
+
+
+def nearby_deck(sizing: dict, header: str = "") -> str:
+    schedule = nearby_schedule(bias_radix(sizing))
+    offset = level_offset(sizing)
+    return with_saves(render("nearby.sp.j2", sizing, header=header, bias=sizing["bias"], name="nearby",
+                  tolerances=TOLERANCES["nearby"],
+                  bias_radix=bias_radix(sizing),
+                  phase1=schedule.phase1, phase2=schedule.phase2, stop_ns=schedule.stop_ns,
+                  first_ns=schedule.first_ns, trials=schedule.trials, track_ns=TRACK_NS,
+                  low_level=offset - schedule.low_input * sizing["stage"]["full_scale_ua"],
+                  level_offset=offset, fold_top=FOLD_TOP, search_low=NEARBY_LOW, search_high=NEARBY_HIGH))

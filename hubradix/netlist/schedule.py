@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass, field
 
+from ..measure import LONG_NS, NEARBY_TRIALS
+
 # ===========================================================================
 # Timing
 # ===========================================================================
@@ -25,6 +27,7 @@ FIT_LEVELS     = [round(0.05 + 0.06 * k, 4) for k in range(16)]
 STATIC_LEVELS  = (0.3, 0.7, 0.0, 1.0)
 STEP_LOW       = 0.05
 STEP_HIGH      = 0.95
+FOLD_TOP       = 0.9
 
 
 @dataclass
@@ -52,7 +55,7 @@ class Schedule:
 # Building blocks
 # ===========================================================================
 
-def preceding_input(x: float, radix: float, fold_top: float = 0.9, decision: int = None) -> float:
+def preceding_input(x: float, radix: float, fold_top: float = FOLD_TOP, decision: int = None) -> float:
     # Pick the decision half of the preceding stage so that its residue lands
     # on x, keeping its own input inside or just outside 0 to 1, unless the
     # preceding stage's decision is given.
@@ -173,3 +176,67 @@ def settle_schedule(radix: float, track_ns: float = TRACK_NS) -> Schedule:
     schedule = build(slots, radix, start_slots=0)
     schedule.samples = [sample for sample in schedule.samples if sample.kind != "hold"]
     return schedule
+
+
+# ===========================================================================
+# Nearby bench
+# ===========================================================================
+
+@dataclass
+class Trial:
+    index: int
+    start_ns: float
+    edge_ns: float             # phi of the stage under test starts to fall
+    low_ns: float              # pause that sets the low input
+    early_ns: float
+    final_ns: float
+    decide_ns: float = None    # pause that sets the next input, none after the last trial
+
+
+@dataclass
+class Search:
+    phase1: list = field(default_factory=list)
+    phase2: list = field(default_factory=list)
+    first_ns: float = 0.0      # pause that sets the first input
+    trials: list = field(default_factory=list)
+    stop_ns: float = 0.0
+    low_input: float = 0.0     # input of the preceding stage for STEP_LOW
+
+
+def nearby_schedule(radix: float, trials: int = NEARBY_TRIALS) -> Search:
+    # The control block pauses the run 1 ns into a track window of the stage
+    # under test, while the preceding stage holds, and sets the preceding
+    # stage's input there: the low input after every trial and the next
+    # searched input after every low slot.
+    search = Search(phase1=[(0.0, 0.0)], low_input=preceding_input(STEP_LOW, radix))
+    delay = TRACK_NS + GAP_NS
+
+    # start slot: the stage under test decides 0 on the low input
+    pulse(search.phase2, 0.0, TRACK_NS)
+    pulse(search.phase1, delay, TRACK_NS)
+    search.first_ns = delay + 1.0
+    start = delay + TRACK_NS + GAP_NS
+
+    for index in range(1, trials + 1):
+        pulse(search.phase2, start, TRACK_NS)
+        pulse(search.phase1, start + delay, TRACK_NS)
+        edge = start + delay + TRACK_NS
+        held = edge + GAP_NS
+        trial = Trial(index, start, edge, start + delay + 1.0, held + TRACK_NS - PROBE_NS,
+                      held + LONG_NS - PROBE_NS)
+        search.trials.append(trial)
+
+        # The run stops when the last final value is read, so the last long
+        # window has no falling edge.
+        if index == trials:
+            search.phase2 += [(held, 0.0), (held + EDGE_NS, 1.0)]
+            search.stop_ns = held + LONG_NS
+            break
+        pulse(search.phase2, held, LONG_NS)
+
+        # low slot: the stage under test decides 0 again before the next trial
+        low = held + LONG_NS + GAP_NS
+        pulse(search.phase1, low, TRACK_NS)
+        trial.decide_ns = low + 1.0
+        start = low + TRACK_NS + GAP_NS
+    return search

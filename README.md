@@ -53,6 +53,8 @@ Every ngspice run that the project starts is stopped after an hour and every KLa
 
 Besides the rows of the specification, `signoff/stage.toml` holds own rows of the stage: the memory of the held output, the MM and MD drain match (at most 10 mV), the saturation margin VDS - VDSAT of every signal-path device from the model's `vdss` (at least 0 mV, read through bench replicas because the extracted devices are renumbered) and the device stress. The transfer bench reports the gain, nonlinearity and supply whenever its levels were measured, and voids a run only when the run itself is broken (a missing node, data line or marker, a bias line that moved, the switch not on at the end of track).
 
+The nearby bench finds the clocked switching point of the stage under test by bisection between 0.40 and 0.66 I_FS within one ngspice run. Each trial follows a decision 0 on a low input, and the own row `settling_nearby` holds the residue error 3.5 ns into the load's track window of the trials that decided 0 against its value after 30 ns.
+
 Every bench deck records its own cost at the end of its run: ngspice's counters in `rusage.txt` and the CPU time of the ngspice process in its log. `make costs` reads the bench run folders of the last `signoff run` (the spec group and the planted faults), writes the generated cost table `doc/cost.rst` and prints the ngspice user time of the spec and fault groups. The tolerance study behind the simulator options of the benches is reported in "hub-radix sign-off cost and simulator tolerances". Its runs are made with `python -m hubradix.study`, which is not part of the flow.
 
 CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test`, the whole `signoff run` and `make costs`, and fails when any of them fails. It prints `signoff/pending` and the wall time at the end, also after a failure.
@@ -74,7 +76,7 @@ The repository is organised as shown below.
 
 ## 6 Flow
 
-`make netlists` renders the stage netlist (`build/views/cm_stage.spice`) and the transfer and settle benches from `design/cm_stage.toml` through Jinja2 templates in `hubradix/netlist/templates/`. `make layout` exports the SG13_dev PCells through `klayout -zz`, places and wires them with gdstk and writes `build/gds/cm_stage.gds`. `signoff` then runs the kit's DRC, LVS by Magic and Netgen, RC extraction and the benches on the extracted netlist at the seven corners of the specification. The faults of `tests/faults/` are planted in copies by `signoff run`, as entered in `signoff/stage.toml`.
+`make netlists` renders the stage netlist (`build/views/cm_stage.spice`) and the transfer, memory, settle and nearby benches from `design/cm_stage.toml` through Jinja2 templates in `hubradix/netlist/templates/`. `make layout` exports the SG13_dev PCells through `klayout -zz`, places and wires them with gdstk and writes `build/gds/cm_stage.gds`. `signoff` then runs the kit's DRC, LVS by Magic and Netgen, RC extraction and the benches on the extracted netlist at the seven corners of the specification. The faults of `tests/faults/` are planted in copies by `signoff run`, as entered in `signoff/stage.toml`.
 
 ## 7 Status
 
