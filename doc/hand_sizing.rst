@@ -16,6 +16,10 @@ input current I_FS of 160 uA with a bias of 0.5 I_FS under the signal and a
 nominal radix of 1.6. The sizing file is ``design/cm_stage.toml``; the
 netlist template renders it to ``views/cm_stage.spice``.
 
+The stages are clocked by two phases, each 3.5 ns high, with 0.5 ns between
+them. With complementary phases the held transfer bows and misses the
+nonlinearity row.
+
 The stage differs from the first plan in five ways, each found in a run
 described below: cascoded fold and reference sources with a gate bias port
 `vbp`, the reference steered into the output during track, a static
@@ -86,7 +90,10 @@ at the lowest `g1`. The input range sets the budget: `g1` less the
 saturation voltages of MD and MCD leaves about 40 mV for both margins at
 ff 85 C and over 150 mV at ss 0 C. A diode-connected 0.5 um / 0.13 um device
 at 12 uA, which follows the short-device threshold over the corners, sets
-`vbc`, and the benches bias the stage from this replica.
+`vbc`. The benches copy this and every other replica node onto its bias line
+through an ideal buffer, and their figures hold only with lines held that
+stiff. A line fed by its replica alone is kicked at every clock edge, and the
+stage then misses the settling and nonlinearity rows.
 
 The table below gives the least margin VDS - VDSAT of the mirror units and
 of MCD, from own runs of the rendered benches on the schematic netlist with
@@ -172,9 +179,13 @@ The preamplifier has an input pair of 2 um / 0.5 um on `g1` and `vth`, a
 tail of 1 um / 1 um on `vbc`, diode loads of 8 um / 0.5 um and
 cross-coupled loads of 4 um / 0.5 um. Loads of 1 um gave a common mode of
 0.38 V at ss 0 C, and the latch then took 1.5 ns to decide; cross-coupled
-loads of 6 um gave a hysteresis of over 0.1 I_FS. With the present sizes a
-single stage switched at 0.52 I_FS (true full scale) at tt, ff 85 C, ss 0 C
-and ss 85 C, with about 0.01 I_FS of hysteresis.
+loads of 6 um gave a hysteresis of over 0.1 I_FS.
+
+The switching point depends on what drives `iin`. The figures hold with a
+preceding `cm_stage` as the driver. Driven by a current source with a
+capacitance on `iin`, the stage switched higher, beyond the redundancy at
+ff 85 C. In a clocked chain the switching point also moves with the previous
+decision, by most of the redundancy at ff 85 C.
 
 The kit gives the threshold of an lv NMOS a mismatch of 3.9 mV divided by
 the square root of its area in um2, and near mid-scale 1 mV on `g1` is
@@ -192,8 +203,8 @@ gate voltage with that of another device, which is a change of the plan.
 The StrongARM latch fires about 0.5 ns after the sampling edge, when `g1`
 has recovered from the charge of MS and MBI. The reference steering is taken
 from the latch output through one inverter and a NAND, not from the SR
-latch, and in the extracted stage it settles 1.3 ns after the edge at
-ss 85 C. The SR latch drives `dout` only.
+latch. Its settling time after the edge at every corner is the `st` column
+of the table in section 9.4. The SR latch drives `dout` only.
 
 The settle bench prints the decision time `decision_ns`: from the falling
 `phi` of the stage under test at half its swing to `dout` at 90 % of its
