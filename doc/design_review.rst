@@ -642,3 +642,9 @@ stage as committed still compares `g1` directly.
        the boosted gate is below 0.3 V at tt, so `g1` is still recovering
        from the channel charge of MS when the latch starts.
      - the decision_errors row, open at ss 85 C.
+   * - D8
+     - A decision 0 just under the switching point after a low input steers
+       late; the residue misses 0.2 % at ss 0 C (0.71 %).
+     - serious
+     - None kept: faster steering moved the threshold or step settling.
+     - row `settling_nearby`, open.

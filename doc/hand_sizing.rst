@@ -896,3 +896,44 @@ window (2.5 to 2.9 ns already on full-scale steps). What the probes showed:
   these moves the held output was not separated.
 
 The second attempt is not taken (design review, rows D4 and D5).
+
+9.6  Settling just under the switching point
+--------------------------------------------
+
+The nearby bench searches the clocked switching point of the stage under
+test by bisection between 0.40 and 0.66 I_FS in six trials within one run.
+Each trial follows a decision 0 on an input of 0.05 I_FS and a decision 0 of
+the preceding stage, and the load stage then tracks the held output for
+30 ns. The own row `settling_nearby` holds the current into the load stage
+at its sampling edge, 3.5 ns into its track window, within 0.2 % of its
+value after 30 ns, for every trial that decided 0. The table below gives
+the committed stage after extraction, from ``signoff sim signoff/stage.toml
+nearby`` at each corner (2026-12-23). The error is that of the highest
+input that decided 0, and the switching point lies between it and the
+lowest input that decided 1.
+
+========  ===========  ==================
+corner    error (%)    input deciding 0
+                       last (I_FS)
+========  ===========  ==================
+tt        0.083        0.514
+ss_hot    0.555        0.457
+ss_cold   0.711        0.473
+ff_hot    0.025        0.526
+ff_cold   0.014        0.546
+sf        0.060        0.510
+fs        0.102        0.514
+========  ===========  ==================
+
+The row is missed at ss 85 C and ss 0 C. The comparator compares `g1`
+itself, and near the switching point its latch has not resolved when the
+preceding stage re-enters track and moves `g1`. In an own probe deck of the
+three-stage bench circuit on the committed extraction at ss 0 C (2026-12-23), `st` fell
+2.05, 2.18 and 2.50 ns after the sampling edge for inputs of 0.40, 0.43 and
+0.46 I_FS after a decision 0 of the preceding stage, against 1.49 ns for an
+input of 0.05 I_FS, and 0.48 I_FS decided 1. The residue step then starts
+late in the load's track window, which opens 0.5 ns after the edge. A
+faster latch or steering path moves the switching point and the full-scale
+step settling of the next stage with it, because the steering of every
+stage is part of what moves the next stage's `g1`, so the row waits for the
+comparator with its own sampled inputs (design review, row D8).

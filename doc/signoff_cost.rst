@@ -460,3 +460,27 @@ the spec group 1098 s and 126.8 CPU-minutes, the faults 1410 s and
 "Cost of the sign-off benches" is written from that run. The 59.4 minutes
 of 04a2774 are therefore not this machine's figure for a run alone; what
 else ran beside it was not recorded.
+
+8  Nearby bench
+===============
+
+The nearby bench ("cm_stage: first hand sizing", section 9.6) runs in the
+spec group at the seven corners and in no fault, because the switch fault
+reruns only the settle bench. Its run is one transient of 258.5 ns with six
+trials, each a period on the low input, a period on the searched input and
+a 30 ns track window of the load stage in which no stage switches. On the
+extracted committed stage (``signoff sim signoff/stage.toml nearby``,
+2026-12-23, two corners at once) it took the CPU seconds below, read from
+the line of benches/cpu.py in each run's log.
+
+========  ==========  ===========
+corner    CPU (s)     elapsed (s)
+========  ==========  ===========
+tt        181.4       181.7
+ss_cold   189.0       189.3
+========  ==========  ===========
+
+At about 185 s a run the spec group takes about 22 CPU-minutes more,
+2.7 minutes of wall time on 8 cores, and the search cannot be shortened
+without a coarser switching point: each trial halves the interval, and six
+trials leave 0.004 I_FS.
