@@ -347,8 +347,11 @@ def keep(table: dict, fields: list, kinds, what: str, where: str, moves: dict = 
     table[kind] = [number(field, where) for field in values]
 
 
-def settle_figures(text: str) -> dict:
-    records = {"sample": {}, "pair": [], "decision": {}, "steer": {}, "nearby": {}}
+def read_keyed(text: str, records: dict) -> list:
+    """Stage values of a settle or nearby data file, with its drift checked.
+
+    records: key -> (field count, handler of the line's fields and its
+    place), for the bench's own lines."""
     stage = drift = None
     ended = False
     for line_number, line in enumerate(text.splitlines(), 1):
@@ -364,19 +367,8 @@ def settle_figures(text: str) -> dict:
             stage = [number(field, where) for field in fields[1:]]
         elif key == "drift" and drift is None:
             drift = [number(field, where) for field in fields[1:]]
-        elif key == "sample" and len(fields) == 7:
-            keep(records["sample"], fields, SETTLE_KINDS + tuple(NEARBY_KINDS), "sample", where)
-        elif key == "decision" and len(fields) == 5:
-            keep(records["decision"], fields, DECISION_KINDS, "decision", where, DECISION_KINDS)
-        elif key == "steer" and len(fields) == 4:
-            keep(records["steer"], fields, STEER_KINDS, "steering", where)
-        elif key == "nearby" and len(fields) == 6:
-            moves = {kind: move for kind, (_, move) in NEARBY_KINDS.items()}
-            keep(records["nearby"], fields, NEARBY_KINDS, "near-threshold sample", where, moves)
-        elif key == "pair" and len(fields) == 5:
-            if fields[1] not in ("terminal", "junction"):
-                raise BenchDataError(f"{where}: unknown pair kind '{fields[1]}'")
-            records["pair"].append((fields[1], fields[2], fields[3], number(fields[4], where)))
+        elif key in records and len(fields) == records[key][0]:
+            records[key][1](fields, where)
         else:
             raise BenchDataError(f"{where}: unreadable line '{line.strip()}'")
     if not ended:
@@ -386,6 +378,27 @@ def settle_figures(text: str) -> dict:
     if drift is None:
         raise BenchDataError("the 'drift' line is missing")
     check_drift(drift)
+    return stage
+
+
+def settle_figures(text: str) -> dict:
+    records = {"sample": {}, "pair": [], "decision": {}, "steer": {}, "nearby": {}}
+    moves = {kind: move for kind, (_, move) in NEARBY_KINDS.items()}
+
+    def pair(fields: list, where: str):
+        if fields[1] not in ("terminal", "junction"):
+            raise BenchDataError(f"{where}: unknown pair kind '{fields[1]}'")
+        records["pair"].append((fields[1], fields[2], fields[3], number(fields[4], where)))
+
+    stage = read_keyed(text, {
+        "sample":   (7, lambda fields, where: keep(records["sample"], fields, SETTLE_KINDS + tuple(NEARBY_KINDS),
+                                                   "sample", where)),
+        "decision": (5, lambda fields, where: keep(records["decision"], fields, DECISION_KINDS, "decision", where,
+                                                   DECISION_KINDS)),
+        "steer":    (4, lambda fields, where: keep(records["steer"], fields, STEER_KINDS, "steering", where)),
+        "nearby":   (6, lambda fields, where: keep(records["nearby"], fields, NEARBY_KINDS,
+                                                   "near-threshold sample", where, moves)),
+        "pair":     (5, pair)})
     missing = [kind for kind in SETTLE_KINDS + tuple(NEARBY_KINDS) if kind not in records["sample"]]
     if missing:
         raise BenchDataError(f"samples missing: {', '.join(missing)}")
@@ -493,36 +506,15 @@ def echoed(value: float) -> float:
 
 
 def nearby_figures(text: str) -> dict:
-    stage = drift = None
     trials = []
-    ended = False
-    for line_number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if ended:
-            raise BenchDataError(f"line {line_number}: data after the end marker")
-        key, where = fields[0], f"line {line_number}"
-        if key == "end":
-            ended = True
-        elif key == "stage" and len(fields) == 4 and stage is None:
-            stage = [number(field, where) for field in fields[1:]]
-        elif key == "drift" and drift is None:
-            drift = [number(field, where) for field in fields[1:]]
-        elif key == "trial" and len(fields) == 6:
-            if fields[1] != str(len(trials) + 1):
-                raise BenchDataError(f"{where}: trial '{fields[1]}' where trial {len(trials) + 1} is due, "
-                                     f"out of order or repeated")
-            trials.append([number(field, where) for field in fields[2:]])
-        else:
-            raise BenchDataError(f"{where}: unreadable line '{line.strip()}'")
-    if not ended:
-        raise BenchDataError("no end marker: the run stopped early")
-    if stage is None:
-        raise BenchDataError("the 'stage' line is missing")
-    if drift is None:
-        raise BenchDataError("the 'drift' line is missing")
-    check_drift(drift)
+
+    def trial(fields: list, where: str):
+        if fields[1] != str(len(trials) + 1):
+            raise BenchDataError(f"{where}: trial '{fields[1]}' where trial {len(trials) + 1} is due, "
+                                 f"out of order or repeated")
+        trials.append([number(field, where) for field in fields[2:]])
+
+    stage = read_keyed(text, {"trial": (6, trial)})
     if len(trials) != NEARBY_TRIALS:
         raise BenchDataError(f"{len(trials)} trials, {NEARBY_TRIALS} expected")
 
