@@ -907,22 +907,24 @@ the preceding stage, and the load stage then tracks the held output for
 30 ns. The own row `settling_nearby` holds the current into the load stage
 at its sampling edge, 3.5 ns into its track window, within 0.2 % of its
 value after 30 ns, for every trial that decided 0. The table below gives
-the committed stage after extraction, from ``signoff sim signoff/stage.toml
-nearby`` at each corner (2026-12-23). The error is that of the highest
-input that decided 0, and the switching point lies between it and the
-lowest input that decided 1.
+the committed stage after extraction, from the clean-clone CI run of
+6e0be04 (2026-12-23, 21.8 min). The error is that of the highest input
+that decided 0, and the switching point lies between it and the next
+higher input of the search. Own ``signoff sim`` runs of the same layout
+gave the same inputs and 0.711 % at ss 0 C, the scatter of the
+extraction's node order.
 
 ========  ===========  ==================
 corner    error (%)    input deciding 0
                        last (I_FS)
 ========  ===========  ==================
-tt        0.083        0.514
-ss_hot    0.555        0.457
-ss_cold   0.711        0.473
-ff_hot    0.025        0.526
+tt        0.082        0.514
+ss_hot    0.546        0.457
+ss_cold   0.644        0.473
+ff_hot    0.026        0.526
 ff_cold   0.014        0.546
-sf        0.060        0.510
-fs        0.102        0.514
+sf        0.063        0.510
+fs        0.094        0.514
 ========  ===========  ==================
 
 The row is missed at ss 85 C and ss 0 C. The comparator compares `g1`

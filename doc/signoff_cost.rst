@@ -480,7 +480,12 @@ tt        181.4       181.7
 ss_cold   189.0       189.3
 ========  ==========  ===========
 
-At about 185 s a run the spec group takes about 22 CPU-minutes more,
-2.7 minutes of wall time on 8 cores, and the search cannot be shortened
+At about 185 s a run the spec group would take about 22 CPU-minutes more,
+2.7 minutes of wall time on 8 cores. In the clean-clone CI run of 6e0be04
+(2026-12-23, 21.8 min, nothing else running) the bench took 108 to 133
+CPU-seconds a run against 96 to 105 for the settle bench, and the spec
+group 61.9 CPU-minutes ("Cost of the sign-off benches"); every bench ran
+about 2.6 times faster than in the runs of section 7, which were made on
+another day with other runs beside them. The search cannot be shortened
 without a coarser switching point: each trial halves the interval, and six
 trials leave 0.004 I_FS.
