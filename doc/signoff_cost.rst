@@ -485,7 +485,7 @@ At about 185 s a run the spec group would take about 22 CPU-minutes more,
 (2026-12-23, 21.8 min, nothing else running) the bench took 108 to 133
 CPU-seconds a run against 96 to 105 for the settle bench, and the spec
 group 61.9 CPU-minutes ("Cost of the sign-off benches"); every bench ran
-about 2.6 times faster than in the runs of section 7, which were made on
+about three times faster than in the runs of section 7, which were made on
 another day with other runs beside them. The search cannot be shortened
 without a coarser switching point: each trial halves the interval, and six
 trials leave 0.004 I_FS.
