@@ -186,7 +186,7 @@ def with_saves(deck: str) -> str:
 def levels_deck(sizing: dict, schedule, name: str, header: str) -> str:
     return with_saves(render("transfer.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
                   tolerances=TOLERANCES[name],
-                  bias_radix=bias_radix(sizing),
+                  bias_radix=bias_radix(sizing), level_offset=level_offset(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
                   levels=schedule.samples, stop_ns=schedule.stop_ns, saturation=replicas(sizing)))
 
@@ -220,7 +220,7 @@ def settle_deck(sizing: dict, netlist_text: str, header: str = "", track_ns: flo
     pairs = sorted({(a, b, kind) for _, a, b, kind in stress_pairs(netlist_text)})
     return with_saves(render("settle.sp.j2", sizing, header=header, bias=sizing["bias"], name=name,
                   tolerances=TOLERANCES["settle"],
-                  bias_radix=bias_radix(sizing),
+                  bias_radix=bias_radix(sizing), level_offset=level_offset(sizing),
                   phase1=schedule.phase1, phase2=schedule.phase2, steps=schedule.steps,
                   samples=schedule.samples, stop_ns=schedule.stop_ns, pairs=pairs,
                   track_ns=track_ns, window_ns=DECISION_WINDOW_NS, error_kinds=tuple(ERROR_LEVELS)))

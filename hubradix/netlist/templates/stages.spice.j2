@@ -32,7 +32,7 @@ vphi2  phi2  0  pwl({% for t, v in phase2 %}{{ "%.4f" | format(t) }}n {{ "{vdd}"
 vlevel nlevel 0     dc {{ low_level }}
 gpre   npre   0     nlevel 0  1e-6
 {%- else %}
-ipre   npre  0     pwl({% for t, x in steps %}{{ "%.4f" | format(t) }}n {{ "%.5g" | format((bias_radix * ib + 0.9 * ifs - x * ifs) * 1e-6) }} {% endfor %})
+ipre   npre  0     pwl({% for t, x in steps %}{{ "%.4f" | format(t) }}n {{ "%.5g" | format((level_offset - x * ifs) * 1e-6) }} {% endfor %})
 {%- endif %}
 xpre   npre  nin   phi2  dpre  vbf  vbr  vbc  vbp  vth  vdd   0  cm_stage
 vmin   nin   iin   0
