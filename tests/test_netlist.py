@@ -196,6 +196,8 @@ MISSING_VALUES = [
     pytest.param("stage", "radix", "transfer", id="stage.radix-transfer"),
     pytest.param("stage", "beta", "memory", id="stage.beta-memory"),
     pytest.param("stage", "radix", "memory", id="stage.radix-memory"),
+    pytest.param("stage", "beta", "nearby", id="stage.beta-nearby"),
+    pytest.param("stage", "full_scale_ua", "nearby", id="stage.full_scale_ua-nearby"),
 ]
 
 
@@ -206,6 +208,8 @@ def test_value_missing_from_sizing_raises(table, key, template):
     with pytest.raises(SizingError, match="lacks a value"):
         if template in LEVEL_DECKS:
             LEVEL_DECKS[template](sizing)
+        elif template == "nearby":
+            nearby_deck(sizing)
         else:
             render(template, sizing)
 

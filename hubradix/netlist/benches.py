@@ -229,8 +229,11 @@ def settle_deck(sizing: dict, netlist_text: str, header: str = "", track_ns: flo
 def level_offset(sizing: dict) -> float:
     """Current in uA that the ipre line of the stage benches sinks from npre
     for a preceding input of 0; an input P takes P * I_FS off it."""
-    stage = sizing["stage"]
-    return bias_radix(sizing) * stage["beta"] * stage["full_scale_ua"] + 0.9 * stage["full_scale_ua"]
+    try:
+        beta, full_scale = sizing["stage"]["beta"], sizing["stage"]["full_scale_ua"]
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"the sizing file lacks a value ([stage] {error})") from error
+    return bias_radix(sizing) * beta * full_scale + 0.9 * full_scale
 
 
 def nearby_deck(sizing: dict, header: str = "") -> str:
