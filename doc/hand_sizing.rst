@@ -927,15 +927,37 @@ sf        0.063        0.510
 fs        0.094        0.514
 ========  ===========  ==================
 
-The row is missed at ss 85 C and ss 0 C. The comparator compares `g1`
-itself, and near the switching point its latch has not resolved when the
-preceding stage re-enters track and moves `g1`. In an own probe deck of the
-three-stage bench circuit on the committed extraction at ss 0 C (2026-12-23), `st` fell
-2.05, 2.18 and 2.50 ns after the sampling edge for inputs of 0.40, 0.43 and
-0.46 I_FS after a decision 0 of the preceding stage, against 1.49 ns for an
-input of 0.05 I_FS, and 0.48 I_FS decided 1. The residue step then starts
-late in the load's track window, which opens 0.5 ns after the edge. A
-faster latch or steering path moves the switching point and the full-scale
-step settling of the next stage with it, because the steering of every
-stage is part of what moves the next stage's `g1`, so the row waits for the
-comparator with its own sampled inputs (design review, row D8).
+The row is missed at ss 85 C and ss 0 C. Near the switching point the
+latch resolves on a preamplifier output that is still moving. In an own
+probe deck of the three-stage bench circuit on the committed extraction at
+ss 0 C (2026-12-23), `st` fell 2.05, 2.18 and 2.50 ns after the sampling
+edge for inputs of 0.40, 0.43 and 0.46 I_FS after a decision 0 of the
+preceding stage, against 1.49 ns for an input of 0.05 I_FS, and 0.48 I_FS
+decided 1. The residue step then starts late in the load's track window,
+which opens 0.5 ns after the edge.
+
+The nearby deck of an own ``signoff sim`` run on the same extraction at ss
+0 C, rerun with the comparator's nodes saved (2026-12-23), shows why. In
+the trial at 0.465 I_FS, `g1` lay 3.4 mV under `vth` 1 ns before the edge
+and 4.9 mV under it at the edge, but the preamplifier output was still 22
+mV on the side of a decision 1 at the edge: its time constant (about 1.2 ns
+at tt, section 9.2) had not worked off the 0.70 V that `g1` held while the
+stage was in hold. A DC sweep of the same extraction in track puts the
+preamplifier's crossing 0.2 mV above `vth`, with no hysteresis. After the
+edge the stage's own switch charge pulled `g1` 14 mV down by 0.4 ns and the
+preceding stage's return to track lifted it to 19 mV above its value at the
+edge by 0.8 ns, while both latch outputs were still near 0.6 V 1.5 ns after
+the edge; `st` fell at 2.54 ns. So the switching point is where the lagging
+preamplifier output crosses zero as the latch fires, and there the latch
+input keeps moving while the latch resolves.
+
+A faster latch or steering path moves the switching point and the
+full-scale step settling of the next stage with it, because the steering of
+every stage is part of what moves the next stage's `g1`. A faster
+preamplifier alone hands the latch the motion of `g1` after the edge. A
+latch that reads the preamplifier outputs held from the edge needs a
+preamplifier that settles within the track window from any `g1` of the
+hold phase while it keeps the latch's input common mode near 0.7 V, hold
+nodes large against the latch pair's gate capacitance, and hold wiring
+shielded from the clock and output nets: the comparator with its own
+sampled inputs (design review, row D8).
