@@ -646,6 +646,6 @@ stage as committed still compares `g1` directly.
      - A decision 0 just under the switching point after a low input steers
        late; the residue misses 0.2 % at ss 0 C (0.71 %).
      - serious
-     - None kept: faster steering, a faster preamplifier or held latch inputs
-       moved the threshold or step settling.
+     - None kept: faster steering, a faster preamplifier or held comparator
+       inputs moved the threshold or step settling.
      - row `settling_nearby`, open.

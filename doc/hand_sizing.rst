@@ -956,8 +956,11 @@ full-scale step settling of the next stage with it, because the steering of
 every stage is part of what moves the next stage's `g1`. A faster
 preamplifier alone hands the latch the motion of `g1` after the edge. A
 latch that reads the preamplifier outputs held from the edge needs a
-preamplifier that settles within the track window from any `g1` of the
-hold phase while it keeps the latch's input common mode near 0.7 V, hold
-nodes large against the latch pair's gate capacitance, and hold wiring
-shielded from the clock and output nets: the comparator with its own
-sampled inputs (design review, row D8).
+preamplifier that settles within the track window from any `g1` of the hold
+phase while it keeps the latch's input common mode near 0.7 V, hold nodes
+large against the latch pair's gate capacitance, and hold wiring shielded
+from the clock and output nets. Holding `g1` and `vth` ahead of the
+preamplifier instead puts the hold capacitance on `g1`, which already
+carries the held gate's 130 fF through MS in track, so there the hold nodes
+must stay small (section 9.2). Either way the mend is the comparator with
+its own sampled inputs (design review, row D8).
