@@ -3,7 +3,6 @@
     --------------------------------------------------------------------------- -#}
 {%- set stage = sizing.stage %}
 {%- set ifs = stage.full_scale_ua %}
-{%- set ib = stage.beta * ifs %}
 {{ header }}
 .param vdd = {{ stage.vdd }}
 * The held gates float in hold, so a 1 TOhm shunt on every node lets the
